@@ -1,0 +1,61 @@
+# konslopeadc: build, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+CELLS_LIB   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+RTL := rtl/konslope_accum.sv rtl/konslope_logic.sv
+VERILATOR_FLAGS := --cc --exe --build -j 2 -O2 -Wall --Wno-fatal
+
+.PHONY: all cosim cells test test-logic test-scripts signoff demo clean
+
+all: cosim cells
+
+# LOGIC FOR NGSPICE
+cosim: build/cosim/konslope_cosim.so
+
+build/cosim/konslope_cosim.so: rtl/konslope_cosim.v $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../rtl/konslope_cosim.v $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
+	test -f $@ || (tail -20 build/cosim/vlnggen.log; exit 1)
+
+# LOGIC AS KIT CELLS
+cells: build/logic/konslope_logic_cells.spice
+
+build/logic/konslope_logic.v: tools/synth_logic.ys $(RTL)
+	mkdir -p build/logic
+	sed -e 's|LIBERTY|$(CELLS_LIB)|g' -e 's|OUT|$@|' -e 's|\.\./rtl/|rtl/|g' tools/synth_logic.ys > build/logic/synth.ys
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -s build/logic/synth.ys
+
+build/logic/konslope_logic_cells.spice: build/logic/konslope_logic.v tools/netlist_spice.py
+	python3 tools/netlist_spice.py $< $(CELLS_SPICE) $@
+
+# UNIT TESTS
+test-logic: build/tests/decode build/tests/sequence
+	build/tests/decode
+	build/tests/sequence 15 10
+	build/tests/sequence 5 8
+
+build/tests/decode: rtl/konslope_accum.sv tests/logic/decode_tb.cpp
+	rm -rf build/tests/decode.d && mkdir -p build/tests
+	verilator $(VERILATOR_FLAGS) --Mdir build/tests/decode.d -o ../decode rtl/konslope_accum.sv tests/logic/decode_tb.cpp > build/tests/decode.log 2>&1 || (cat build/tests/decode.log; exit 1)
+
+build/tests/sequence: $(RTL) tests/logic/sequence_tb.cpp
+	rm -rf build/tests/sequence.d && mkdir -p build/tests
+	verilator $(VERILATOR_FLAGS) --top-module konslope_logic --Mdir build/tests/sequence.d -o ../sequence $(RTL) tests/logic/sequence_tb.cpp > build/tests/sequence.log 2>&1 || (cat build/tests/sequence.log; exit 1)
+
+test-scripts:
+	python3 tests/test_codes.py
+
+# SIGN-OFF
+signoff: all
+	signoff run signoff/konslopeadc.toml
+
+test: all test-logic test-scripts
+	cat signoff/pending
+	signoff run signoff/konslopeadc.toml
+
+demo: all
+	signoff sim signoff/konslopeadc.toml convert --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+konslopeadc power: two frames converting at 100 kS/s, average power of the analog supply
+.include whole.inc
+
+* TWO FRAMES AT MID-SPAN
+* PD falls at 100 ns; the frames run from 0.9 us to 20.9 us.
+VPD pd_src 0 pwl(0 {vddd} 100n {vddd} 101n 0)
+VEN en_src 0 {vddd}
+VVIN vin_src 0 0.65
+
+.options method=gear reltol=1e-4
+.save v(valid) v(ovr) v(vin) v(en) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) i(VDDA) v(vdda)
+.tran 5n 20.9u
+.control
+set num_threads=1
+run
+wrdata codes.txt v(valid) v(ovr) v(vin) v(en) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+meas tran ivdda avg i(VDDA) from=0.9u to=20.9u
+let vdda_uw = -ivdda*mean(v(vdda))*1e6
+print vdda_uw
+.endc
+.end

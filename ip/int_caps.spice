@@ -1,0 +1,17 @@
+* Integrating capacitors C1 and C2, four cap_cmim units each for a common-centroid ABBA/BAAB placement
+* Measured, schematic, benches/noise.sp: V_FS = I_REF T / C = 115.5 mV at tt,
+* 128.8 mV at slow_cold, 104.8 mV at fast_hot
+.subckt int_caps C1 C2 VSSA
+* 46.55 um square units: 3.25 pF each, 13 pF a capacitor, so V_FS = I_REF T / C = 0.115 V
+XC1A C1 VSSA cap_cmim w=46.55u l=46.55u
+XC1B C1 VSSA cap_cmim w=46.55u l=46.55u
+XC1C C1 VSSA cap_cmim w=46.55u l=46.55u
+XC1D C1 VSSA cap_cmim w=46.55u l=46.55u
+XC2A C2 VSSA cap_cmim w=46.55u l=46.55u
+XC2B C2 VSSA cap_cmim w=46.55u l=46.55u
+XC2C C2 VSSA cap_cmim w=46.55u l=46.55u
+XC2D C2 VSSA cap_cmim w=46.55u l=46.55u
+* estimate: top-plate straps across the 2 x 4 array
+CW1 C1 VSSA 40f
+CW2 C2 VSSA 40f
+.ends int_caps

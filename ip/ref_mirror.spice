@@ -1,0 +1,225 @@
+* ref_mirror at tt, schematic, from benches/ref_mirror.sp:
+*   I_REF 30.52 uA, moves 0.071 % for a switch drain of 0 to 0.55 V
+*   I_OFS 11.24 uA, moves 0.50 % for node S at 0.6 to 0.8 V
+*   VSET 0.716 V, 73.9 uV rms from 1 Hz to 100 MHz (.noise)
+*   VSET 1.2 mV off 1.2 us after PD falls, BYP high for the first 0.8 us
+*   I_REF noise 4.13 pA/rtHz at 100 kHz, 1.53 pA/rtHz at 1 MHz (.noise)
+*   I_REF within 0.05 % 297 ns after EN_REF rises
+*   VDDA 64.3 uA with I_REF on, 2.2 nA in power-down (transient)
+.subckt ref_mirror IREF IREF_SW IOFS VSET IB_OPA IB_CMP IB_PW VCASC EN_REF BYP PD VDDA VSSA
+
+* CONTROL
+XMPDI1 PDB PD VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDI2 PDB PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBYI1 BYPB BYP VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBYI2 BYPB BYP VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMENN1 ENB EN_REF VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMENN2 ENB PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMENN3 ENB EN_REF enn VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMENN4 enn PDB VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* BOOST AND FILTER BYPASS: BYP, EN_REF EDGES
+* The gate charge of the I_REF cells changes when EN_REF toggles, far
+* more than XCGF can hold to 0.05 %. Each edge therefore closes the filter
+* bypass and boosts the diode loop for about 150 ns, so the loop restores
+* the gate line before the filter is reconnected.
+XRED EN_REF end0 VSSA rppd w=0.5u l=500u b=0  ; EN_REF edge detector, about 150 ns
+XCED end0 VSSA cap_cmim w=26u l=26u
+XMED1P endb end0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMED1N endb end0 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMED2P end endb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMED2N end endb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMED3P enb1 EN_REF VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMED3N enb1 EN_REF VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMX1P1 t1 EN_REF VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX1P2 t1 endb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX1N1 t1 EN_REF nX1 VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX1N2 nX1 endb VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX2P1 t2 enb1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX2P2 t2 end VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX2N1 t2 enb1 nX2 VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX2N2 nX2 end VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX3P1 edge t1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX3P2 edge t2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX3N1 edge t1 nX3 VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX3N2 nX3 t2 VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBS1P1 pBS1 BYP VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBS1P2 BSTB edge pBS1 VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBS1N1 BSTB BYP VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBS1N2 BSTB edge VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBS2P BST BSTB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBS2N BST BSTB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRBD BST bstd VSSA rppd w=0.5u l=640u b=0  ; TG opens about 50 ns after the boost request ends
+XCBD bstd VSSA cap_cmim w=10u l=10u
+XMBS3P1 pBS3 BST VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBS3P2 bstlb bstd pBS3 VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBS3N1 bstlb BST VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBS3N2 bstlb bstd VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBS4P BSTL bstlb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBS4N BSTL bstlb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRBE BSTL bste VSSA rppd w=0.5u l=640u b=0  ; boost ends about 50 ns after the TG opens
+XCBE bste VSSA cap_cmim w=10u l=10u
+XMBS5P1 pBS5 BSTL VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBS5P2 bstllb bste pBS5 VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBS5N1 bstllb BSTL VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBS5N2 bstllb bste VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBS6P BSTLL bstllb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBS6N BSTLL bstllb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* INPUT LEG
+* An NMOS follower from the drain node x drives the gate line G, so the
+* loop and not the 5 uA alone charges the gate capacitance at wake-up.
+XRIN VDDA sIN VSSA rppd w=1u l=128u b=0
+XMIN din G sIN VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; unit: 5 uA, 0.17 V across its rppd
+XMINC x VCB din VDDA sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; input drain held like the I_OFS and VSET legs
+XMINS x PDB IREF VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMXPU x PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMFOL VDDA x G VSSA sg13_lv_nmos w=80u l=0.5u ng=1 as=27.2p ad=27.2p ps=160.7u pd=160.7u  ; closes the diode loop; wide for a low Vgs
+XRSN G sn VSSA rppd w=0.5u l=480u b=0  ; follower sink, 2 uA
+XMSNS sn PDB VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRSB G sb VSSA rppd w=1u l=90u b=0  ; boost sink, 25 uA while BSTLL
+XMSBS sb BSTLL VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCX x VSSA cap_cmim w=10u l=10u  ; keeps the pin node the dominant pole
+XMINK IREF PD VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pin clamp in power-down
+XMGPU G PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* GATE FILTER
+* The input cell's noise reaches I_REF multiplied by 36 in power, so
+* I_REF and I_OFS take their gates from GF.
+XRGF G GF VSSA rppd w=0.5u l=1900u b=0  ; 1 Mohm
+XCGF VDDA GF cap_cmim w=58u l=58u  ; 5 pF, 32 kHz with XRGF
+XMGFN G BSTL GF VSSA sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; bypass while boosted
+XMGFP G bstlb GF VDDA sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMGFU GF PDB VDDA VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* I_REF
+XRR1 VDDA sR1 VSSA rppd w=1u l=128u b=0
+XMR1 dref GF sR1 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRR2 VDDA sR2 VSSA rppd w=1u l=128u b=0
+XMR2 dref GF sR2 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRR3 VDDA sR3 VSSA rppd w=1u l=128u b=0
+XMR3 dref GF sR3 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRR4 VDDA sR4 VSSA rppd w=1u l=128u b=0
+XMR4 dref GF sR4 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRR5 VDDA sR5 VSSA rppd w=1u l=128u b=0
+XMR5 dref GF sR5 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRR6 VDDA sR6 VSSA rppd w=1u l=128u b=0
+XMR6 dref GF sR6 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMREN IREF_SW ENB dref VDDA sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; drain gate; GF stays on its cap
+
+* CASCODE BIAS
+XRCB tcb sCB VSSA rppd w=1u l=256u b=0
+XMCB VCB VCB sCB VDDA sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; narrow: VCB sits one overdrive below the cascode sources
+XMCBS tcb PD VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRBIAS VCB VSSA VSSA rppd w=0.5u l=240u b=0
+
+* I_OFS
+XRO1 VDDA sO1 VSSA rppd w=1u l=128u b=0
+XMO1 dofs GF sO1 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRO2 VDDA sO2 VSSA rppd w=1u l=128u b=0
+XMO2 dofs GF sO2 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRO3 VDDA sO3 VSSA rppd w=1u l=581.818u b=0
+XMO3 dofs GF sO3 VDDA sg13_lv_pmos w=1.76u l=2u ng=1 as=0.5984p ad=0.5984p ps=4.2u pd=4.2u
+XMOC IOFS VCB dofs VDDA sg13_lv_pmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; same current density as XMSC and XMINC
+
+* BIAS OUTPUTS
+XRBA VDDA sBA VSSA rppd w=1u l=320u b=0
+XMBA IB_OPA G sBA VDDA sg13_lv_pmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XRBC VDDA sBC VSSA rppd w=1u l=320u b=0
+XMBC IB_CMP G sBC VDDA sg13_lv_pmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XRBP VDDA sBP VSSA rppd w=1u l=640u b=0
+XMBP IB_PW G sBP VDDA sg13_lv_pmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+
+* VCASC
+XRVC VDDA sVC VSSA rppd w=1u l=256u b=0
+XMVC VCASC G sVC VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRCAS VCASC VSSA VSSA rppd w=1u l=210u b=0  ; VCASC near 0.14 V, switch sources near 0.65 V
+XCVC VCASC VSSA cap_cmim w=50u l=50u  ; absorbs switch-driver kicks
+
+* VSET
+XMSTS tset PD VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; same density as XMFTS
+XRS tset sS VSSA rppd w=1u l=128u b=0
+XMS dset G sS VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSC vraw VCB dset VDDA sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRS1 vraw rs1 VSSA rppd w=1u l=16u b=0
+XRS2 rs1 rs2 VSSA rppd w=1u l=16u b=0
+XRS3 rs2 rs3 VSSA rppd w=1u l=16u b=0
+XRS4 rs3 rs4 VSSA rppd w=1u l=16u b=0
+XRS5 rs4 rs5 VSSA rppd w=1u l=16u b=0
+XRS6 rs5 rs6 VSSA rppd w=1u l=16u b=0
+XRS7 rs6 rs7 VSSA rppd w=1u l=16u b=0
+XRS8 rs7 rs8 VSSA rppd w=1u l=16u b=0
+XRS9 rs8 rs9 VSSA rppd w=1u l=16u b=0
+XRS10 rs9 rs10 VSSA rppd w=1u l=16u b=0
+XRS11 rs10 rs11 VSSA rppd w=1u l=16u b=0
+XRS12 rs11 rs12 VSSA rppd w=1u l=16u b=0
+XRS13 rs12 rs13 VSSA rppd w=1u l=16u b=0
+XRS14 rs13 rs14 VSSA rppd w=1u l=16u b=0
+XRS15 rs14 rs15 VSSA rppd w=1u l=16u b=0
+XRS16 rs15 rs16 VSSA rppd w=1u l=16u b=0
+XRS17 rs16 rs17 VSSA rppd w=1u l=16u b=0
+XRS18 rs17 rs18 VSSA rppd w=1u l=16u b=0
+XRS19 rs18 rs19 VSSA rppd w=1u l=16u b=0
+XRS20 rs19 rs20 VSSA rppd w=1u l=16u b=0
+XRS21 rs20 rs21 VSSA rppd w=1u l=16u b=0
+XRS22 rs21 rs22 VSSA rppd w=1u l=16u b=0
+XRS23 rs22 rs23 VSSA rppd w=1u l=16u b=0
+XRS24 rs23 rs24 VSSA rppd w=1u l=16u b=0
+XRS25 rs24 rs25 VSSA rppd w=1u l=16u b=0
+XRS26 rs25 rs26 VSSA rppd w=1u l=16u b=0
+XRS27 rs26 rs27 VSSA rppd w=1u l=16u b=0
+XRS28 rs27 rs28 VSSA rppd w=1u l=16u b=0
+XRS29 rs28 rs29 VSSA rppd w=1u l=16u b=0
+XRS30 rs29 rs30 VSSA rppd w=1u l=16u b=0
+XRS31 rs30 rs31 VSSA rppd w=1u l=16u b=0
+XRS32 rs31 rs32 VSSA rppd w=1u l=16u b=0
+XRS33 rs32 rs33 VSSA rppd w=1u l=16u b=0
+XRS34 rs33 VSSA VSSA rppd w=1u l=16u b=0
+XRF vraw VSET VSSA rppd w=0.5u l=640u b=0  ; with XCF: pole near 21 kHz
+XCF VSET VSSA cap_cmim w=103u l=103u  ; 16 pF, sets kT/C
+
+* VSET FAST CHARGE
+* While BYP is high, 17 unit cells drive R_set/17 and charge XCF through
+* a transmission gate. Their mismatch to the VSET cell sets VSET's error
+* at the first sample, because XRF and XCF then take over at 7.5 us.
+XMFTS tfast BYPB VDDA VDDA sg13_lv_pmos w=170u l=0.13u ng=17 as=57.8p ad=57.8p ps=340.7u pd=340.7u  ; top switch; XMSTS matches its drop
+XRF1 tfast sF1 VSSA rppd w=1u l=128u b=0
+XMF1 dfast G sF1 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF2 tfast sF2 VSSA rppd w=1u l=128u b=0
+XMF2 dfast G sF2 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF3 tfast sF3 VSSA rppd w=1u l=128u b=0
+XMF3 dfast G sF3 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF4 tfast sF4 VSSA rppd w=1u l=128u b=0
+XMF4 dfast G sF4 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF5 tfast sF5 VSSA rppd w=1u l=128u b=0
+XMF5 dfast G sF5 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF6 tfast sF6 VSSA rppd w=1u l=128u b=0
+XMF6 dfast G sF6 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF7 tfast sF7 VSSA rppd w=1u l=128u b=0
+XMF7 dfast G sF7 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF8 tfast sF8 VSSA rppd w=1u l=128u b=0
+XMF8 dfast G sF8 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF9 tfast sF9 VSSA rppd w=1u l=128u b=0
+XMF9 dfast G sF9 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF10 tfast sF10 VSSA rppd w=1u l=128u b=0
+XMF10 dfast G sF10 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF11 tfast sF11 VSSA rppd w=1u l=128u b=0
+XMF11 dfast G sF11 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF12 tfast sF12 VSSA rppd w=1u l=128u b=0
+XMF12 dfast G sF12 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF13 tfast sF13 VSSA rppd w=1u l=128u b=0
+XMF13 dfast G sF13 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF14 tfast sF14 VSSA rppd w=1u l=128u b=0
+XMF14 dfast G sF14 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF15 tfast sF15 VSSA rppd w=1u l=128u b=0
+XMF15 dfast G sF15 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF16 tfast sF16 VSSA rppd w=1u l=128u b=0
+XMF16 dfast G sF16 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF17 tfast sF17 VSSA rppd w=1u l=128u b=0
+XMF17 dfast G sF17 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMFC vfast VCB dfast VDDA sg13_lv_pmos w=136u l=0.5u ng=17 as=46.24p ad=46.24p ps=272.7u pd=272.7u  ; 17 fingers of XMSC
+XRFA1 vfast rfa VSSA rppd w=1u l=16u b=0  ; R_set/17 from two of its units
+XRFA2 rfa VSSA VSSA rppd w=1u l=16u b=0
+XMFTN vfast BYP VSET VSSA sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMFTP vfast BYPB VSET VDDA sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+.ends ref_mirror

@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""Known-answer tests of benches/codes.py on waveforms written here."""
+import os
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import codes  # noqa: E402
+
+VDD = 1.2
+
+
+def waveform(conversions, enables=(), stop=None):
+    """Columns as the decks write them: VALID strobes of 50 ns carrying CODE and OVR."""
+    stop = stop or max(t for t, *_ in conversions) + 1e-6
+    time = np.arange(0.0, stop, 5e-9)
+    columns = np.zeros((len(time), codes.COLUMNS))
+    vin = np.full(len(time), 0.65)
+    for t, code, ovr, volts in conversions:
+        window = (time >= t) & (time < t + 50e-9)
+        columns[window, 0] = VDD
+        hold = time >= t
+        columns[hold, 1] = VDD * ovr
+        for position in range(11):
+            columns[hold, 4 + position] = VDD * ((code >> (10 - position)) & 1)
+        vin[time >= t - 2e-6] = volts
+    columns[:, 2] = vin
+    for index, t in enumerate(enables):
+        end = enables[index + 1] - 1e-6 if index + 1 < len(enables) else stop
+        columns[(time >= t) & (time < end), 3] = VDD
+    return time, columns
+
+
+def write(time, columns):
+    data = np.empty((len(time), 2 * codes.COLUMNS))
+    data[:, 0::2] = time[:, None]
+    data[:, 1::2] = columns
+    handle, path = tempfile.mkstemp(suffix=".txt")
+    os.close(handle)
+    np.savetxt(path, data)
+    return path
+
+
+def run(bench, path):
+    result = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "codes.py"), bench, path],
+                            capture_output=True, text=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return result.returncode, values
+
+
+def level(percent):
+    return codes.level_volts(percent)
+
+
+CASES = []
+
+
+def case(function):
+    CASES.append(function)
+    return function
+
+
+@case
+def straight_line_and_one_bent_code():
+    # codes on a line of 10 codes a percent, the 50 % one 3 LSB above it
+    found = [(10e-6 * (k + 1), code, 0, level(p)) for k, (p, code) in
+             enumerate(zip([3, 25, 50, 75, 97], [150, 370, 623, 870, 1090]))]
+    found += [(60e-6, 0, 1, 0.20), (70e-6, 1535, 1, 1.15)]
+    status, values = run("convert", write(*waveform(found)))
+    line_50 = 150 + (1090 - 150) * 47 / 94
+    assert status == 0, status
+    assert values["done"] == 5, values
+    assert abs(values["worst_dev_lsb"] - abs(623 - line_50)) < 1e-6, values
+    assert values["code_low"] == 0 and values["ovr_low"] == 1 and values["saturated_low"] == 1, values
+    assert values["code_high"] == 1535 and values["saturated_high"] == 1, values
+
+
+@case
+def codes_out_of_order_are_not_done():
+    # the 50 % code below the 25 % one: one of them does not count
+    found = [(10e-6 * (k + 1), code, 0, level(p)) for k, (p, code) in
+             enumerate(zip([3, 25, 50, 75, 97], [150, 640, 623, 870, 1110]))]
+    status, values = run("convert", write(*waveform(found)))
+    assert values["done"] == 4, values
+    assert values["code_low"] == -1 and values["saturated_low"] == 0, values
+
+
+@case
+def in_range_code_with_ovr_is_not_done():
+    found = [(10e-6, 150, 0, level(3)), (20e-6, 623, 1, level(50)), (30e-6, 1110, 0, level(97))]
+    status, values = run("dc_levels", write(*waveform(found)))
+    assert values["done"] == 2 and values["mid_dev_lsb"] == 999, values
+
+
+@case
+def mid_deviation_both_signs():
+    for mid, expect in ((632, 2.0), (628, 2.0)):
+        found = [(10e-6, 150, 0, level(3)), (20e-6, mid, 0, level(50)), (30e-6, 1110, 0, level(97))]
+        status, values = run("dc_levels", write(*waveform(found)))
+        assert status == 0 and abs(values["mid_dev_lsb"] - expect) < 1e-6, (mid, values)
+
+
+@case
+def wake_time_takes_first_settled_code():
+    # enable at 1 us; first code 8 LSB off, second within 2 LSB of the settled one
+    found = [(5e-6, 600, 0, 0.65), (15e-6, 609, 0, 0.65), (25e-6, 608, 0, 0.65)]
+    status, values = run("wakeup", write(*waveform(found, enables=[1e-6])))
+    assert status == 0 and abs(values["wake_us"] - 14.0) < 0.01, values
+
+
+@case
+def wake_time_worst_of_two_enables():
+    found = [(4.8e-6, 608, 0, 0.65), (14.8e-6, 608, 0, 0.65), (26.6e-6, 609, 0, 0.65)]
+    status, values = run("wakeup", write(*waveform(found, enables=[0.1e-6, 23.0e-6])))
+    assert abs(values["wake1_us"] - 4.7) < 0.01 and abs(values["wake2_us"] - 3.6) < 0.01, values
+    assert values["wake_us"] == values["wake1_us"], values
+
+
+@case
+def wake_time_worst_of_two_enables_other_order():
+    # the second enable's first code is 8 LSB off; its next one settles
+    found = [(4.8e-6, 608, 0, 0.65), (14.8e-6, 608, 0, 0.65), (26.6e-6, 600, 0, 0.65), (33.0e-6, 607, 0, 0.65)]
+    status, values = run("wakeup", write(*waveform(found, enables=[0.1e-6, 23.0e-6])))
+    assert abs(values["wake2_us"] - 10.0) < 0.01 and values["wake_us"] == values["wake2_us"], values
+
+
+@case
+def worst_deviation_at_either_end_of_the_middle():
+    for codes_in, expect in (([150, 376, 620, 870, 1090], 6.0), ([150, 370, 620, 866, 1090], 4.0)):
+        found = [(10e-6 * (k + 1), code, 0, level(p)) for k, (p, code) in enumerate(zip([3, 25, 50, 75, 97], codes_in))]
+        status, values = run("convert", write(*waveform(found)))
+        assert abs(values["worst_dev_lsb"] - expect) < 1e-6, (codes_in, values)
+
+
+@case
+def garbled_file_fails():
+    handle, path = tempfile.mkstemp(suffix=".txt")
+    with os.fdopen(handle, "w") as stream:
+        stream.write("0 1 2\nnot numbers\n")
+    status, values = run("convert", path)
+    assert status != 0 and not values, (status, values)
+
+
+@case
+def missing_file_fails():
+    status, values = run("convert", "/nonexistent/codes.txt")
+    assert status != 0 and not values
+
+
+def main():
+    passed = failed = 0
+    for test in CASES:
+        try:
+            test()
+            passed += 1
+        except Exception as error:
+            failed += 1
+            print(f"FAIL {test.__name__}: {error}")
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
