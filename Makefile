@@ -55,7 +55,7 @@ test: all test-logic test-scripts
 	signoff run signoff/konslopeadc.toml
 
 demo: all
-	signoff sim signoff/konslopeadc.toml convert --corner tt
+	signoff sim signoff/konslopeadc.toml dc_levels --corner tt
 
 clean:
 	rm -rf build

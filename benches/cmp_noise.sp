@@ -14,7 +14,7 @@ Vcn cn 0 dc {level}
 Ven en_cmp 0 {vddd}
 Vpd pd 0 0
 Vdis dis 0 0
-Xcmp cp cn dout dis ib_cmp en_cmp pd vddc 0 comparator
+Xcmp cp cn 0 dout dis ib_cmp en_cmp pd vddc 0 comparator
 * pulse_ctl input (estimate)
 Cdout dout 0 3f
 

@@ -16,6 +16,8 @@ LEVELS = {"convert": [3, 25, 50, 75, 97], "dc_levels": [3, 50, 97], "wakeup": [5
 OUT_OF_RANGE = {"convert": {"low": 0.20, "high": 1.15}}
 FULL_CODE = 1535
 COLUMNS = 15
+# the input node sits behind the bench's 100 ohm, a few mV from its level
+LEVEL_TOLERANCE = 5e-3
 
 
 def level_volts(percent):
@@ -52,7 +54,7 @@ def enables(time, columns, threshold):
 
 
 def at_level(found, volts):
-    return [entry for entry in found if abs(entry[3] - volts) < 1e-3]
+    return [entry for entry in found if abs(entry[3] - volts) < LEVEL_TOLERANCE]
 
 
 def converted(found, percents):
@@ -98,7 +100,7 @@ def wake_times(found, enable_times):
     for enable in enable_times:
         first = None
         for entry in (entry for entry in found if entry[0] > enable and not entry[2]):
-            references = [other for other in settled if other[0] != entry[0] and abs(other[3] - entry[3]) < 1e-3]
+            references = [other for other in settled if other[0] != entry[0] and abs(other[3] - entry[3]) < LEVEL_TOLERANCE]
             if any(abs(other[1] - entry[1]) <= 2 for other in references):
                 first = entry[0] - enable
                 break

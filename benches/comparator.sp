@@ -27,7 +27,7 @@ Vbench vddb 0 {vdd}
 Vneg vneg 0 -1
 
 * DEVICES UNDER TEST
-Xcmp cp cn dout dis ib_cmp en_cmp pd vddc 0 comparator
+Xcmp cp cn 0 dout dis ib_cmp en_cmp pd vddc 0 comparator
 Xpw dout cmp dis ib_pw rst vddp 0 pulse_ctl
 * logic input and two reset-switch drivers (estimate)
 Ccmp cmp 0 50f

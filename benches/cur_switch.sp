@@ -20,13 +20,13 @@ VR1 rst1 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 VR2 rst2 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 400n 0 400.1n {vdd})
 VIN in_on 0 0
 
-Xsw iref_sw iout c1 c2 cp cn vcasc in_on ref_on sel rst1 rst2 cmp vdda 0 cur_switch
+Xsw iref_sw iout c1 c2 vcasc in_on ref_on sel rst1 rst2 cmp vdda 0 cur_switch
 Xcaps c1 c2 0 int_caps
 * I_IN stand-in: a kit PMOS source into IOUT, dumped
 XPI iout pg vdda vdda sg13_lv_pmos w=16u l=2u ng=4 as=2.72p ad=2.72p ps=18u pd=18u
 * comparator input load estimate
-CCP cp 0 20f
-CCN cn 0 20f
+CCP c1 0 20f
+CCN c2 0 20f
 
 .options method=gear reltol=1e-4
 .tran 0.1n 1.3u

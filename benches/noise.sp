@@ -35,7 +35,7 @@ HIIN out_iin 0 VSIN 1
 * COMPARATOR AT A MID-SPAN CROSSING
 VCP cp 0 dc 0.25 ac 1
 VCN cn 0 0.25
-Xcmp cp cn dout dis ib_cmp en_cmp pd vdda 0 comparator
+Xcmp cp cn 0 dout dis ib_cmp en_cmp pd vdda 0 comparator
 * estimate: pulse_ctl input
 CDOUT dout 0 3f
 

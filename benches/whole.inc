@@ -9,7 +9,11 @@ IREFB iref 0 5u
 RIREFB iref 0 100meg
 
 * CLOCK: 20 MHz, 1 ns edges through 50 ohm into the logic's clock pin
-VCLK clk_src 0 pulse(0 {vddd} 0 1n 1n 24n 50n)
+* Each edge has a corner at mid-swing, just above the bridge threshold, so
+* ngspice takes a time point there and the logic sees every edge at the same
+* place; between corners the bridge fires wherever a step lands, up to 0.5 ns
+* late, which moved codes by several LSB.
+VCLK clk_src 0 pwl(0 0 0.5n {vddd/2} 1n {vddd} 25n {vddd} 25.5n {vddd/2} 26n 0 50n 0) r=0
 RCLK clk_src clk 50
 * estimate: clock pin and its wire
 CCLK clk 0 10f
@@ -27,7 +31,7 @@ Xtop vin iref in_on ref_on sel rst1 rst2 rst_cmp en_ref en_cmp byp pd cmp vdda 0
 
 * LOGIC
 * Bridges switch in 100 ps; their 1 ns default delays are set to 10 ps.
-.model logic_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
+.model logic_in adc_bridge(in_low={0.49*vddd} in_high={0.49*vddd} rise_delay=10p fall_delay=10p)
 .model logic_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=100p t_fall=100p)
 .model logic d_cosim(simulation="$ROOT/build/cosim/konslope_cosim.so" delay=10p)
 Ain [pd en cmp clk] [d_pd d_en d_cmp d_clk] logic_in

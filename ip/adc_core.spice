@@ -1,8 +1,8 @@
 * Drawn core: steering switches, integrating capacitors, comparator and pulse-width control
 .subckt adc_core IREF_SW IOUT VCASC IB_CMP IB_PW IN_ON REF_ON SEL RST1 RST2 RST_CMP EN_CMP PD CMP VDDA VSSA
-Xswitch IREF_SW IOUT C1 C2 CP CN VCASC IN_ON REF_ON SEL RST1 RST2 CMP VDDA VSSA cur_switch
+Xswitch IREF_SW IOUT C1 C2 VCASC IN_ON REF_ON SEL RST1 RST2 CMP VDDA VSSA cur_switch
 Xcaps C1 C2 VSSA int_caps
-Xcomparator CP CN DOUT DIS IB_CMP EN_CMP PD VDDA VSSA comparator
+Xcomparator C1 C2 SEL DOUT DIS IB_CMP EN_CMP PD VDDA VSSA comparator
 Xpulse DOUT CMP DIS IB_PW RST_CMP VDDA VSSA pulse_ctl
 * estimate: routing from the core to the logic's input and the reset drivers
 CWCMP CMP VSSA 20f

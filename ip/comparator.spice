@@ -1,11 +1,12 @@
 * Measured at tt, schematic:
-*   benches/comparator.sp: delay 6.44 ns, crossing to CMP fall 16.0 ns, run-in
-*   +6.7 ps, delay change over 0.02 ... 0.47 V 36 ps, 84.2 uA on, 1.7 nA with
-*   EN_CMP low
-*   benches/cmp_noise.sp: 57.9 uV rms per comparison, preamplifier pole
-*   4.37 ns, preamplifier gain 3.5
+*   benches/comparator.sp (with pulse_ctl): delay 6.48 ns, crossing to CMP fall
+*   16.07 ns, run-in -17.6 ps (the crossing now comes 47 ns after release, since
+*   DIS is held 2.45 ns after RST falls), delay change over 0.02 ... 0.47 V
+*   40 ps, 84.2 uA on, 1.9 nA with EN_CMP low
+*   benches/cmp_noise.sp: 57.7 uV rms per comparison, preamplifier pole
+*   4.41 ns, preamplifier gain 3.5
 
-.subckt comparator CP CN DOUT DIS IB_CMP EN_CMP PD VDDA VSSA
+.subckt comparator CP CN SEL DOUT DIS IB_CMP EN_CMP PD VDDA VSSA
 
 * ENABLE LOGIC
 XMI1p pdb PD VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -56,10 +57,21 @@ XR4 an VSSA VSSA rppd w=1u l=16u b=0
 XC3 ap VSSA cap_cmim w=25u l=25u
 XC4 an VSSA cap_cmim w=25u l=25u
 
+* POLARITY
+* CP and CN stay on C1 and C2; SEL swaps the preamplifier outputs instead, so
+* no comparator input capacitance is ever switched onto a held capacitor.
+* SEL high fires on CN rising through CP.
+XMP1p selb SEL VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP1n selb SEL VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP2 xa selb ap VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP3 xb selb an VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP4 xa SEL an VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP5 xb SEL ap VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * GAIN/LATCH STAGE
 XM5 gtail pbias VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
-XM7 g1 an gtail VDDA sg13_lv_pmos w=8u l=0.25u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM8 g2 ap gtail VDDA sg13_lv_pmos w=8u l=0.25u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM7 g1 xb gtail VDDA sg13_lv_pmos w=8u l=0.25u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM8 g2 xa gtail VDDA sg13_lv_pmos w=8u l=0.25u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM9 g1 g1 VSSA VSSA sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM10 DOUT g1 VSSA VSSA sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM11 g2 g2 VSSA VSSA sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -69,9 +81,9 @@ XM14 DOUT m13 VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u
 * one-way feedback from DOUT into the mirror diode
 XM17 m13 DOUT fb VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM16 fb rstb VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* an to 0 while disabled: the preamplifier then leaves DIS already on the side of
-* CP below CN, so a swap just before release can't fire a false pulse
-XM18 an rst VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* xb to 0 while disabled: the gain stage then leaves DIS already on the side
+* of no crossing, so a swap just before release can't fire a false pulse
+XM18 xb rst VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM15 DOUT rst VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends comparator

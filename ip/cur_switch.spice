@@ -1,4 +1,4 @@
-* Current steering, resets and comparator input steering around the two integrating capacitors
+* Current steering and resets around the two integrating capacitors
 * Measured, schematic, benches/cur_switch.sp (tt / slow_cold / fast_hot): reset
 * residue from 0.25 V against one from 0 V 0.09 / 0.35 / 0.19 uV in an 8 ns pulse;
 * fixed reset injection -1.76 / -1.64 / -1.90 mV; held-node leakage at 0.46 V
@@ -22,7 +22,7 @@ XMNA Y A VL VL sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn
 XMNB Y B VL VL sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 .ends cs_nor2
 
-.subckt cur_switch IREF_SW IOUT C1 C2 CP CN VCASC IN_ON REF_ON SEL RST1 RST2 CMP VDDA VSSA
+.subckt cur_switch IREF_SW IOUT C1 C2 VCASC IN_ON REF_ON SEL RST1 RST2 CMP VDDA VSSA
 
 * REFERENCE STEERING DECODE
 * Both polarities of SEL and REF_ON pass one inverter fewer than the other,
@@ -70,21 +70,6 @@ XR2E R2M R2G VDDA VSSA cs_inv wn=4u wp=8u
 XMR1 C1 R1G VSSA VSSA sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=41u pd=41u
 XMR2 C2 R2G VSSA VSSA sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=41u pd=41u
 
-* COMPARATOR INPUT STEERING
-* CP is always the ramped capacitor; break-before-make so C1 and C2 never share charge
-XPA SEL PB PA VDDA VSSA cs_nor2
-XPB SELB PA PB VDDA VSSA cs_nor2
-XPAB PA PAB VDDA VSSA cs_inv
-XPBB PB PBB VDDA VSSA cs_inv
-XT1N CP PA C1 VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT1P CP PAB C1 VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XT2N CN PA C2 VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT2P CN PAB C2 VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XT3N CP PB C2 VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT3P CP PBB C2 VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XT4N CN PB C1 VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT4P CN PBB C1 VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
 * estimate: wiring of the switch node and the long gate lines
 CWS IREF_SW VSSA 15f
 CWG1 GC1 VSSA 5f
@@ -92,6 +77,4 @@ CWG2 GC2 VSSA 5f
 CWGD GD VSSA 5f
 CWR1 R1G VSSA 10f
 CWR2 R2G VSSA 10f
-CWP CP VSSA 5f
-CWN CN VSSA 5f
 .ends cur_switch

@@ -73,7 +73,8 @@ def straight_line_and_one_bent_code():
     # codes on a line of 10 codes a percent, the 50 % one 3 LSB above it
     found = [(10e-6 * (k + 1), code, 0, level(p)) for k, (p, code) in
              enumerate(zip([3, 25, 50, 75, 97], [150, 370, 623, 870, 1090]))]
-    found += [(60e-6, 0, 1, 0.20), (70e-6, 1535, 1, 1.15)]
+    # the input node sits 1.5 mV off its level behind the bench resistor
+    found += [(60e-6, 0, 1, 0.2015), (70e-6, 1535, 1, 1.1485)]
     status, values = run("convert", write(*waveform(found)))
     line_50 = 150 + (1090 - 150) * 47 / 94
     assert status == 0, status

@@ -9,38 +9,47 @@
 
 struct result { double ratio, code; bool ovr; };
 
+const double period = 50.0, dt = 0.01, iref = 30e-6, cap = 13e-12;
+
+// two ideal capacitors and a comparator of fixed delay, pulse and hold
+struct analog {
+  double delay_ns, pulse_ns;
+  double v1 = 0, v2 = 0, fire_at = -1, fall_at = -1, hold_until = -1;
+  bool pulsing = false;
+
+  void step(Vkonslope_logic &top, double t, double ratio) {
+    double ib = iref * dt * 1e-9 / cap;
+    if (top.in_on) v1 += ratio * ib;
+    if (top.ref_on) { if (top.sel) v2 += ib; else v1 += ib; }
+    if (top.rst1 || (top.cmp && top.sel)) v1 = 0;
+    if (top.rst2 || (top.cmp && !top.sel)) v2 = 0;
+    double cp = top.sel ? v2 : v1, cn = top.sel ? v1 : v2;
+    bool held = top.rst_cmp || t < hold_until;
+    if (!held && !pulsing && fire_at < 0 && cp > cn) fire_at = t + delay_ns;
+    if (top.rst_cmp && !pulsing) fire_at = -1;
+    if (fire_at >= 0 && t >= fire_at) { top.cmp = 1; pulsing = true; fire_at = -1; fall_at = t + pulse_ns; }
+    if (pulsing && t >= fall_at) { top.cmp = 0; pulsing = false; hold_until = t + 3.0; }
+  }
+};
+
 int main(int argc, char **argv) {
   Verilated::commandArgs(argc, argv);
   double ratio_list[] = {0.0, 0.01, 0.05, 0.25, 0.5, 0.7, 0.74, 0.749, 0.76, 0.9};
   double delay_ns = argc > 1 ? atof(argv[1]) : 10.0;
   double pulse_ns = argc > 2 ? atof(argv[2]) : 10.0;
-  const double period = 50.0, dt = 0.01, iref = 30e-6, cap = 13e-12;
   int failures = 0, passes = 0;
   std::vector<result> results;
   for (double ratio : ratio_list) {
     Vkonslope_logic top;
     top.pd = 1; top.en = 1; top.clk = 0; top.cmp = 0; top.eval();
-    double v1 = 0, v2 = 0, t = 0, fire_at = -1, fall_at = -1, hold_until = -1;
-    bool pulsing = false;
+    analog model{delay_ns, pulse_ns};
+    double t = 0;
     int valid_seen = 0;
     bool valid_was = false;
     for (long n = 0; t < 30000.0; ++n, t = n * dt) {
       top.pd = t < 100.0;
       top.clk = fmod(t, period) < period / 2;
-      // analog, ideal
-      double ib = iref * dt * 1e-9 / cap;
-      if (top.in_on) v1 += ratio * ib;
-      if (top.ref_on) { if (top.sel) v2 += ib; else v1 += ib; }
-      bool r1 = top.rst1 || (top.cmp && top.sel);
-      bool r2 = top.rst2 || (top.cmp && !top.sel);
-      if (r1) v1 = 0;
-      if (r2) v2 = 0;
-      double cp = top.sel ? v2 : v1, cn = top.sel ? v1 : v2;
-      bool held = top.rst_cmp || t < hold_until;
-      if (!held && !pulsing && fire_at < 0 && cp > cn) fire_at = t + delay_ns;
-      if (top.rst_cmp && !pulsing) fire_at = -1;
-      if (fire_at >= 0 && t >= fire_at) { top.cmp = 1; pulsing = true; fire_at = -1; fall_at = t + pulse_ns; }
-      if (pulsing && t >= fall_at) { top.cmp = 0; pulsing = false; hold_until = t + 3.0; }
+      model.step(top, t, ratio);
       top.eval();
       if (top.valid && !valid_was && valid_seen < 2) {
         ++valid_seen;
@@ -76,23 +85,12 @@ int main(int argc, char **argv) {
     Vkonslope_logic top;
     top.pd = 1; top.en = 0; top.clk = 0; top.cmp = 0; top.eval();
     double t = 0, en_at = 7013.0, first = -1;
-    double v1 = 0, v2 = 0, fire_at = -1, fall_at = -1, hold_until = -1;
-    bool pulsing = false;
+    analog model{delay_ns, pulse_ns};
     for (long n = 0; t < 20000.0 && first < 0; ++n, t = n * dt) {
       top.pd = t < 100.0;
       top.en = t >= en_at;
       top.clk = fmod(t, period) < period / 2;
-      double ib = iref * dt * 1e-9 / cap;
-      if (top.in_on) v1 += 0.3 * ib;
-      if (top.ref_on) { if (top.sel) v2 += ib; else v1 += ib; }
-      if (top.rst1 || (top.cmp && top.sel)) v1 = 0;
-      if (top.rst2 || (top.cmp && !top.sel)) v2 = 0;
-      double cp = top.sel ? v2 : v1, cn = top.sel ? v1 : v2;
-      bool held = top.rst_cmp || t < hold_until;
-      if (!held && !pulsing && fire_at < 0 && cp > cn) fire_at = t + delay_ns;
-      if (top.rst_cmp && !pulsing) fire_at = -1;
-      if (fire_at >= 0 && t >= fire_at) { top.cmp = 1; pulsing = true; fire_at = -1; fall_at = t + pulse_ns; }
-      if (pulsing && t >= fall_at) { top.cmp = 0; pulsing = false; hold_until = t + 3.0; }
+      model.step(top, t, 0.3);
       top.eval();
       if (top.valid) first = t;
     }

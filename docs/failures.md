@@ -11,6 +11,21 @@ are from the schematic.
   one-way latch fired, and the pulse reset the held capacitor. Fix: pulse_ctl
   keeps DIS high for about 2.4 ns after RST falls, as it already did after CMP
   falls. The first conversion at 3 % then gave code 143.
+- **The mid level sat 12 LSB off the end-point line (dc_levels, tt).** The
+  comparator's input pair (200u/0.5u, about 0.7 pF a gate) was steered between
+  C1 and C2 by transmission gates. At every swap the gate capacitance, charged
+  to the other capacitor's level, shared its charge with the 13 pF held
+  capacitor: about 5 % of the held voltage, a gain error in every stage. Fix:
+  CP and CN stay on C1 and C2, and the comparator swaps its preamplifier
+  outputs with SEL instead. The first conversions after wake-up at 3, 50 and
+  97 % then gave 153, 629 and 1103, 1 LSB from the line.
+- **Codes moved by several LSB from frame to frame (629, 634, 633 at one
+  level).** The bench clock edges had corners only at their ends, so the
+  logic's input bridge fired wherever a time step landed inside the 1 ns edge,
+  up to 0.5 ns late. The sample window, the epsilon clock and every
+  time-to-voltage end moved with it. Fix: the bench clock has a corner at
+  mid-swing and the bridge threshold sits just below it; the same level then
+  converted to 633, 634 and 634.
 - **All logic outputs read zero in ngspice.** The d_cosim shim maps the first
   node of a vector to its most significant bit. Fix: the decks list the vectors
   most significant bit first.
