@@ -38,9 +38,9 @@ d_cosim. Open rows are listed, with their reasons, in signoff/pending.
 
 | row (limit) | tt | slow_cold | fast_hot | run | status |
 |---|---|---|---|---|---|
-| convert: worst deviation of five levels from the end-point line (<= 2 LSB) | CONVERT_DEV | | | convert | CONVERT_STATUS |
-| convert: conversions done in their frame, in order (>= 5) | CONVERT_DONE | | | convert | CONVERT_DONE_STATUS |
-| convert: 0.20 V and 1.15 V | CONVERT_OOR | | | convert | met |
+| convert: worst deviation of five levels from the end-point line (<= 2 LSB) | 1.13 | | | convert | met |
+| convert: conversions done in their frame, in order (>= 5) | 5 | | | convert | met |
+| convert: 0.20 V and 1.15 V | 0 with OVR, 1535 with OVR | | | convert | met |
 | DC levels: mid code from the end-point line (<= 2 LSB) | 1.0 | 2.5 | 3.0 | dc_levels | open at slow_cold and fast_hot |
 | DC levels: conversions done (>= 3) | 3 | 3 | 3 | dc_levels | met |
 | input-referred noise, .noise estimate (<= 0.4 LSB rms) | 0.62 | 0.51 | 0.72 | noise | open |
@@ -52,7 +52,8 @@ d_cosim. Open rows are listed, with their reasons, in signoff/pending.
 | SNDR, DNL, missing codes, model agreement | | | | | open: the model is not built |
 | logic bench, reset test, OpenROAD flow | | | | | open: not built |
 
-Other figures of the same run: the largest integrating-node voltage in dc_levels
+The five levels at 3, 25, 50, 75 and 97 % of the span converted to 159, 382,
+634, 886 and 1107 at tt. Other figures of the same run: the largest integrating-node voltage in dc_levels
 is 0.39 / 0.49 / 0.32 V at tt / slow_cold / fast_hot, within the reference
 current's 0.55 V compliance. The noise row's terms at fast_hot are comparator
 0.52, I_REF 0.44, I_IN path 0.24 (of which VSET 0.10) LSB rms.
@@ -65,8 +66,10 @@ Two commands set everything up on a fresh machine of this kind and run it:
                  # (3, 50 and 97 % of the span) at typical, printing the codes
     make test    # unit tests of the logic and scripts, then signoff run, whole
 
-`make demo` takes about 17 CPU minutes, `make test` about an hour on 8 cores
-(the convert deck alone about 55 minutes). The project needs these tools, which the machine provides: ngspice 45 with
+`make demo` takes about 17 CPU minutes. `make test` took 41 minutes on 8 cores
+(158 CPU minutes). The decks at tt took convert 38 min, wakeup 17 min,
+dc_levels 17 min, power 13 min, pdown 43 s, noise 12 s and vi_loop 4 s of one
+core each, with seven other runs beside them; CI aims at 30 minutes. The project needs these tools, which the machine provides: ngspice 45 with
 d_cosim, Verilator, Yosys (read_slang), Python 3 with numpy, the IHP SG13G2 kit
 under $PDK_ROOT, and signoff, the sign-off command. The last line of a signoff
 run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that

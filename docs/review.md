@@ -14,7 +14,7 @@ far. "Not yet" rows are open in signoff/pending.
 | R5 | MSB overshoot left 22 mV of I_REF compliance | minor | overshoot counted against 0 ... 0.55 V | dc_levels at slow_cold (node_max_v) | largest node 0.49 V at slow_cold, within the 0.55 V compliance |
 | R6 | a doubled residue spanning 5 edges decoded wrong | major | 3-bit stage counters, exact signed sum | make test-logic: decode test (all 9,765,625 combinations of counts 1 to 5) and sequence test with delay plus pulse of 25 ns | both pass |
 | R7 | cascoded I_IN switches above the V-to-I drain's reach | major | I_IN steered by rail-driven NMOS switches | dc_levels at slow_cold | the 97 % level converts at slow_cold (code 1313, done 3 of 3) |
-| R8 | an input above the range gave a wrong in-range code | major | OVR and saturated code; MSB stage bounded | convert (0.20 V and 1.15 V); sequence test | see convert; sequence test passes |
+| R8 | an input above the range gave a wrong in-range code | major | OVR and saturated code; MSB stage bounded | convert (0.20 V and 1.15 V); sequence test | 0 and 1535, both with OVR, at tt; sequence test passes |
 | R9 | reset residue made gain 2 - rho | major | residue <= 50 uV from 0.25 V in the shortest pulse | cur_switch deck, every corner | 0.09 / 0.35 / 0.19 uV: met; the model's use of it is not yet built |
 | R10 | reset-switch leakage drooped the held capacitor at fast_hot | major | <= 10 nA a node at fast_hot | cur_switch deck (leak_na) | 40 nA at fast_hot: open |
 | R11 | power sum left out the logic | major | power row with the logic as kit cells | power deck | not yet: the logic as kit cells does not run in CI time; the deck prints the analog supply |
