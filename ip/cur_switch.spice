@@ -25,8 +25,8 @@ XMNB Y B VL VL sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn
 .subckt cur_switch IREF_SW IOUT C1 C2 VCASC IN_ON REF_ON SEL RST1 RST2 CMP VDDA VSSA
 
 * REFERENCE STEERING DECODE
-* Both polarities of SEL and REF_ON pass one inverter fewer than the other,
-* about 20 ps apart, so the complementary switch gates cross mid-swing.
+* SELT and REFT come one inverter after SELB and REFB, so one switch gate
+* moves 20 to 44 ps after its complement and both are half on at the swap.
 XSELB SEL SELB VDDA VSSA cs_inv
 XSELT SELB SELT VDDA VSSA cs_inv
 XREFB REF_ON REFB VDDA VSSA cs_inv
@@ -66,7 +66,7 @@ XR2D R2N R2M VDDA VSSA cs_inv wn=1u wp=2u
 XR2E R2M R2G VDDA VSSA cs_inv wn=4u wp=8u
 
 * RESET SWITCHES
-* 30u/0.13u: about 50 ohm at slow_cold, 13 pF to below 50 uV within an 8 ns pulse
+* 30u/0.13u: 13 pF from 0.25 V to well below 50 uV within an 8 ns pulse
 XMR1 C1 R1G VSSA VSSA sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=41u pd=41u
 XMR2 C2 R2G VSSA VSSA sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=41u pd=41u
 
