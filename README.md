@@ -66,8 +66,8 @@ Two commands set everything up on a fresh machine of this kind and run it:
                  # (3, 50 and 97 % of the span) at typical, printing the codes
     make test    # unit tests of the logic and scripts, then signoff run, whole
 
-`make demo` takes about 17 CPU minutes. `make test` took 41 minutes on 8 cores
-(158 CPU minutes). The decks at tt took convert 38 min, wakeup 17 min,
+`make demo` takes about 17 CPU minutes. `make test` took 45 minutes on 8 cores from a clean clone
+(its sign-off run 158 CPU minutes). The decks at tt took convert 38 min, wakeup 17 min,
 dc_levels 17 min, power 13 min, pdown 43 s, noise 12 s and vi_loop 4 s of one
 core each, with seven other runs beside them; CI aims at 30 minutes. The project needs these tools, which the machine provides: ngspice 45 with
 d_cosim, Verilator, Yosys (read_slang), Python 3 with numpy, the IHP SG13G2 kit
