@@ -1,7 +1,9 @@
 # Design failures
 
 Each failure met while building the first cut, with its cause and fix. Figures
-are from the schematic.
+are from the schematic. Those of the whole circuit come from scratch copies of
+the convert deck's circuit run at tt for one to three frames, unless a deck is
+named; those of the blocks come from the block decks named in each block's file.
 
 ## Whole circuit and logic
 
@@ -10,7 +12,7 @@ are from the schematic.
   of the MSB ramp. The comparator saw the old capacitor on CP for a moment, its
   one-way latch fired, and the pulse reset the held capacitor. Fix: pulse_ctl
   keeps DIS high for about 2.4 ns after RST falls, as it already did after CMP
-  falls. The first conversion at 3 % then gave code 143.
+  falls. The first conversion at 3 % then gave code 143 (scratch run).
 - **The mid level sat 12 LSB off the end-point line (dc_levels, tt).** The
   comparator's input pair (200u/0.5u, about 0.7 pF a gate) was steered between
   C1 and C2 by transmission gates. At every swap the gate capacitance, charged
@@ -18,7 +20,7 @@ are from the schematic.
   capacitor: about 5 % of the held voltage, a gain error in every stage. Fix:
   CP and CN stay on C1 and C2, and the comparator swaps its preamplifier
   outputs with SEL instead. The first conversions after wake-up at 3, 50 and
-  97 % then gave 153, 629 and 1103, 1 LSB from the line.
+  97 % then gave 153, 629 and 1103 in three scratch runs, 1 LSB from the line.
 - **Codes moved by several LSB from frame to frame (629, 634, 633 at one
   level).** The bench clock edges had corners only at their ends, so the
   logic's input bridge fired wherever a time step landed inside the 1 ns edge,
