@@ -2,13 +2,12 @@
 
 PDK_ROOT ?= /opt/pdk
 CELLS_LIB   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 RTL := rtl/konslope_accum.sv rtl/konslope_logic.sv
 VERILATOR_FLAGS := --cc --exe --build -j 2 -O2 -Wall --Wno-fatal
 
-.PHONY: all cosim cells test test-logic test-scripts signoff demo clean
+.PHONY: all cosim logic test test-logic test-scripts signoff demo clean
 
-all: cosim cells
+all: cosim logic
 
 # LOGIC FOR NGSPICE
 cosim: build/cosim/konslope_cosim.so
@@ -19,15 +18,12 @@ build/cosim/konslope_cosim.so: rtl/konslope_cosim.v $(RTL)
 	test -f $@ || (tail -20 build/cosim/vlnggen.log; exit 1)
 
 # LOGIC AS KIT CELLS
-cells: build/logic/konslope_logic_cells.spice
+logic: build/logic/konslope_logic.v
 
 build/logic/konslope_logic.v: tools/synth_logic.ys $(RTL)
 	mkdir -p build/logic
 	sed -e 's|LIBERTY|$(CELLS_LIB)|g' -e 's|OUT|$@|' -e 's|\.\./rtl/|rtl/|g' tools/synth_logic.ys > build/logic/synth.ys
 	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -s build/logic/synth.ys
-
-build/logic/konslope_logic_cells.spice: build/logic/konslope_logic.v tools/netlist_spice.py
-	python3 tools/netlist_spice.py $< $(CELLS_SPICE) $@
 
 # UNIT TESTS
 test-logic: build/tests/decode build/tests/sequence
@@ -45,6 +41,7 @@ build/tests/sequence: $(RTL) tests/logic/sequence_tb.cpp
 
 test-scripts:
 	python3 tests/test_codes.py
+	python3 tests/test_logic_power.py
 
 # SIGN-OFF
 signoff: all

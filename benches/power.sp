@@ -1,4 +1,4 @@
-konslopeadc power: two frames converting at 100 kS/s, average power of the analog supply
+konslopeadc power: two frames converting at 100 kS/s, the analog supply, the logic's pins and the charge it drives
 .include whole.inc
 
 * TWO FRAMES AT MID-SPAN
@@ -8,14 +8,20 @@ VEN en_src 0 {vddd}
 VVIN vin_src 0 0.65
 
 .options method=gear reltol=1e-4
-.save v(valid) v(ovr) v(vin) v(en) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) i(VDDA) v(vdda)
+.save v(valid) v(ovr) v(vin) v(en) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
++ i(VDDA) v(vdda) v(clk) v(cmp) v(pd)
++ i(Vl_in_on) i(Vl_ref_on) i(Vl_sel) i(Vl_rst1) i(Vl_rst2) i(Vl_rst_cmp) i(Vl_en_ref) i(Vl_en_cmp) i(Vl_byp)
 .tran 5n 20.9u
 .control
 set num_threads=1
 run
+let window_from = 0.9e-6
+let window_to = 20.9e-6
 wrdata codes.txt v(valid) v(ovr) v(vin) v(en) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-meas tran ivdda avg i(VDDA) from=0.9u to=20.9u
+wrdata pins.txt v(clk) v(cmp) v(en) v(pd)
+wrdata loads.txt i(Vl_in_on) i(Vl_ref_on) i(Vl_sel) i(Vl_rst1) i(Vl_rst2) i(Vl_rst_cmp) i(Vl_en_ref) i(Vl_en_cmp) i(Vl_byp)
+meas tran ivdda avg i(VDDA) from=$&window_from to=$&window_to
 let vdda_uw = -ivdda*mean(v(vdda))*1e6
-print vdda_uw
+print vdda_uw window_from window_to
 .endc
 .end

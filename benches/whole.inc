@@ -38,6 +38,17 @@ Ain [pd en cmp clk] [d_pd d_en d_cmp d_clk] logic_in
 Alogic [d_pd d_en d_cmp d_clk] [d_ovr d_valid d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0
 + d_byp d_en_cmp d_en_ref d_rst_cmp d_rst2 d_rst1 d_sel d_ref_on d_in_on] logic
 Aout [d_in_on d_ref_on d_sel d_rst1 d_rst2 d_rst_cmp d_en_ref d_en_cmp d_byp]
-+ [in_on ref_on sel rst1 rst2 rst_cmp en_ref en_cmp byp] logic_out
++ [in_on_l ref_on_l sel_l rst1_l rst2_l rst_cmp_l en_ref_l en_cmp_l byp_l] logic_out
+* The logic's controls reach the analog blocks through 0 V sources, so the
+* power bench can take the charge that the logic's output cells deliver.
+Vl_in_on in_on_l in_on 0
+Vl_ref_on ref_on_l ref_on 0
+Vl_sel sel_l sel 0
+Vl_rst1 rst1_l rst1 0
+Vl_rst2 rst2_l rst2 0
+Vl_rst_cmp rst_cmp_l rst_cmp 0
+Vl_en_ref en_ref_l en_ref 0
+Vl_en_cmp en_cmp_l en_cmp 0
+Vl_byp byp_l byp 0
 Acode [d_ovr d_valid d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0]
 + [ovr valid q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] logic_out

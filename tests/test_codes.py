@@ -10,6 +10,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import codes  # noqa: E402
+from harness import case, main  # noqa: E402
 
 VDD = 1.2
 
@@ -60,14 +61,6 @@ def level(percent):
     return codes.level_volts(percent)
 
 
-CASES = []
-
-
-def case(function):
-    CASES.append(function)
-    return function
-
-
 @case
 def straight_line_and_one_bent_code():
     # codes on a line of 10 codes a percent, the 50 % one 3 LSB above it
@@ -77,9 +70,10 @@ def straight_line_and_one_bent_code():
     found += [(60e-6, 0, 1, 0.2015), (70e-6, 1535, 1, 1.1485)]
     status, values = run("convert", write(*waveform(found)))
     line_50 = 150 + (1090 - 150) * 47 / 94
+    codes_per_lsb = (1090 - 150) / (0.94 * 1024)
     assert status == 0, status
     assert values["done"] == 5, values
-    assert abs(values["worst_dev_lsb"] - abs(623 - line_50)) < 1e-6, values
+    assert abs(values["worst_dev_lsb"] - abs(623 - line_50) / codes_per_lsb) < 1e-3, values
     assert values["code_low"] == 0 and values["ovr_low"] == 1 and values["saturated_low"] == 1, values
     assert values["code_high"] == 1535 and values["saturated_high"] == 1, values
 
@@ -103,10 +97,20 @@ def in_range_code_with_ovr_is_not_done():
 
 @case
 def mid_deviation_both_signs():
+    # 960 codes over 0.94 x 1024 LSB: 0.997 codes a LSB
     for mid, expect in ((632, 2.0), (628, 2.0)):
         found = [(10e-6, 150, 0, level(3)), (20e-6, mid, 0, level(50)), (30e-6, 1110, 0, level(97))]
         status, values = run("dc_levels", write(*waveform(found)))
-        assert status == 0 and abs(values["mid_dev_lsb"] - expect) < 1e-6, (mid, values)
+        assert status == 0 and abs(values["mid_dev_lsb"] - expect / (960 / 962.56)) < 1e-3, (mid, values)
+
+
+@case
+def deviation_in_lsb_of_a_steeper_run():
+    # 1059 codes over 962.56 LSB, 1.10 codes a LSB as at slow_cold: the mid
+    # code 2.5 codes above the line is 2.272 LSB off it
+    found = [(10e-6, 200, 0, level(3)), (20e-6, 732, 0, level(50)), (30e-6, 1259, 0, level(97))]
+    status, values = run("dc_levels", write(*waveform(found)))
+    assert status == 0 and abs(values["mid_dev_lsb"] - 2.272) < 2e-3, values
 
 
 @case
@@ -135,10 +139,11 @@ def wake_time_worst_of_two_enables_other_order():
 
 @case
 def worst_deviation_at_either_end_of_the_middle():
+    codes_per_lsb = 940 / 962.56
     for codes_in, expect in (([150, 376, 620, 870, 1090], 6.0), ([150, 370, 620, 866, 1090], 4.0)):
         found = [(10e-6 * (k + 1), code, 0, level(p)) for k, (p, code) in enumerate(zip([3, 25, 50, 75, 97], codes_in))]
         status, values = run("convert", write(*waveform(found)))
-        assert abs(values["worst_dev_lsb"] - expect) < 1e-6, (codes_in, values)
+        assert abs(values["worst_dev_lsb"] - expect / codes_per_lsb) < 1e-3, (codes_in, values)
 
 
 @case
@@ -156,18 +161,5 @@ def missing_file_fails():
     assert status != 0 and not values
 
 
-def main():
-    passed = failed = 0
-    for test in CASES:
-        try:
-            test()
-            passed += 1
-        except Exception as error:
-            failed += 1
-            print(f"FAIL {test.__name__}: {error}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    main()

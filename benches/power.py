@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import codes  # noqa: E402
+import logic_power  # noqa: E402
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
+KIT_SPICE = os.path.join(KIT, "spice", "sg13g2_stdcell.spice")
+KIT_VERILOG = os.path.join(KIT, "verilog", "sg13g2_stdcell.v")
+KIT_PRIMITIVES = os.path.join(KIT, "verilog", "sg13g2_udp.v")
+KIT_LIBERTY = os.path.join(KIT, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+NETLIST = os.path.join(ROOT, "build", "logic", "konslope_logic.v")
+DECK = os.path.join(HERE, "power.sp")
+PINS = ["clk", "cmp", "en", "pd"]
+CONTROLS = ["in_on", "ref_on", "sel", "rst1", "rst2", "rst_cmp", "en_ref", "en_cmp", "byp"]
+OUTPUTS = "in_on ref_on sel rst1 rst2 rst_cmp en_ref en_cmp byp code valid ovr".split()
+BRIDGE_THRESHOLD = 0.49   # of vddd, as the decks' input bridge
+
+
+def fail(message):
+    raise SystemExit(f"power: {message}")
+
+
+def read(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        fail(f"cannot read {path}: {error}")
+
+
+# DECKS
+
+def inline(path):
+    """A deck's lines with its includes read in and $ROOT set."""
+    lines = []
+    for line in read(path).splitlines():
+        include = re.match(r"\s*\.include\s+\"?([^\s\"]+)", line, re.I)
+        if include:
+            lines += inline(os.path.join(os.path.dirname(path), include.group(1)))
+        else:
+            lines.append(line.replace("$ROOT", ROOT))
+    return lines
+
+
+def without_subcircuits(lines, names):
+    kept, skipping = [], False
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt" and fields[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and fields and fields[0].lower() == ".ends":
+            skipping = False
+    return kept
+
+
+def whole_deck(header, netlist):
+    """The power deck on the corner's models, with the cells that the run supplies."""
+    supplied = {m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", read(netlist), re.M | re.I)}
+    title, *body = inline(DECK)
+    body = without_subcircuits(body, supplied)
+    return "\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def ngspice(folder, name, text):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = read(os.path.join(folder, name + ".log"))
+    if result.returncode != 0 or re.search(r"^\s*(error|Error)\b", output, re.M):
+        fail(f"ngspice failed on {name}.sp (exit {result.returncode}); see {name}.log")
+    return output
+
+
+def printed(log, name):
+    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not found:
+        fail(f"the run printed no {name}")
+    return float(found[-1])
+
+
+def waveforms(path, count):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        fail(f"cannot read {path}: {error}")
+    if data.shape[1] != 2 * count or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        fail(f"{path} is garbled")
+    return data[:, 0], data[:, 1::2]
+
+
+# THE LOGIC'S INPUTS AND LOADS
+
+def edges(time, values, threshold):
+    """Start level and (time, level) of every crossing, as the input bridge sees it."""
+    high = values > threshold
+    found = []
+    for index in np.flatnonzero(high[1:] != high[:-1]):
+        a, b = values[index], values[index + 1]
+        moment = time[index] + (threshold - a) * (time[index + 1] - time[index]) / (b - a)
+        found.append((moment, int(high[index + 1])))
+    return int(high[0]), found
+
+
+def driven_energy(time, currents, names, vddd, start, stop):
+    """Energy that the logic's outputs deliver into the analog inputs: vddd times the charge sent out."""
+    energy = {}
+    for name, current in zip(names, currents.T):
+        energy[name] = vddd * logic_power.integral(time, np.maximum(current, 0.0), start, stop)
+    return energy
+
+
+def testbench(starts, events, stop):
+    lines = ["`timescale 1ps/1ps", "module power_tb;",
+             "  reg clk, cmp, en, pd;",
+             "  wire in_on, ref_on, sel, rst1, rst2, rst_cmp, en_ref, en_cmp, byp, valid, ovr;",
+             "  wire [10:0] code;",
+             "  konslope_logic logic_cells (" + ", ".join(f".{p}({p})" for p in PINS + OUTPUTS) + ");",
+             "  always @(negedge clk) if (valid === 1'b1) $display(\"strobe %0t %0d %0d\", $time, code, ovr);",
+             "  initial begin",
+             '    $dumpfile("toggles.vcd");',
+             "    $dumpvars(1, logic_cells);",
+             "    " + " ".join(f"{pin} = {level};" for pin, level in starts.items())]
+    now = 0
+    for moment, pin, level in sorted(events):
+        picoseconds = int(round(moment * 1e12))
+        lines.append(f"    #{picoseconds - now} {pin} = {level};")
+        now = picoseconds
+    lines += [f"    #{max(0, int(round(stop * 1e12)) - now)} $finish;", "  end", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def run(command, folder, log_name):
+    with open(os.path.join(folder, log_name), "w") as log:
+        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = read(os.path.join(folder, log_name))
+    if result.returncode != 0:
+        fail(f"{command[0]} failed (exit {result.returncode}); see {log_name}")
+    return output
+
+
+def main():
+    try:
+        header, netlist, folder = (os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vddd = float(os.environ["SIGNOFF_VDDD"])
+    except (KeyError, ValueError) as error:
+        fail(f"run it from signoff: {error}")
+
+    # WHOLE CIRCUIT
+    log = ngspice(folder, "whole", whole_deck(header, netlist))
+    vdda_uw = printed(log, "vdda_uw")
+    start, stop = printed(log, "window_from"), printed(log, "window_to")
+    time, columns = codes.read(os.path.join(folder, "codes.txt"))
+    strobes = [(code, int(ovr)) for _, code, ovr, _ in codes.strobes(time, columns, vddd / 2)]
+    pin_time, pin_values = waveforms(os.path.join(folder, "pins.txt"), len(PINS))
+    load_time, load_currents = waveforms(os.path.join(folder, "loads.txt"), len(CONTROLS))
+    driven = driven_energy(load_time, load_currents, CONTROLS, vddd, start, stop)
+
+    # KIT CELLS
+    ports, instances, aliases = logic_power.read_netlist(read(NETLIST))
+    types = sorted({cell for cell, _, _ in instances})
+    functions = logic_power.liberty_cells(read(KIT_LIBERTY), types)
+    plans = logic_power.plan(types, logic_power.cell_ports(read(KIT_SPICE)), functions)
+    text, vectors = logic_power.deck(plans, header, KIT_SPICE, vddd)
+    ngspice(folder, "cells", text)
+    paths = [os.path.join(folder, f"cells{i}.txt") for i in range((len(vectors) + 39) // 40)]
+    cell_time, cell_columns = logic_power.read_columns(paths, vectors)
+    cells = logic_power.characterise(plans, cell_time, cell_columns, vddd)
+    nets = logic_power.Nets(ports, instances, aliases, {c: {cells[c]["output"]} for c in types})
+
+    # GATE-LEVEL RUN
+    delays = {}
+    for cell in types:
+        # a clock gate gets none: the clock tree sets its gated clocks' arrival
+        # equal to the ungated one's
+        if "delay" not in cells[cell] or "GATE" in cells[cell]["inputs"]:
+            continue
+        outs = [nets.find(conn[cells[cell]["output"]]) for c, _, conn in instances if c == cell]
+        load = float(np.mean([logic_power.external_load(nets, cells, root) for root in outs]))
+        rise, fall = (logic_power.at_load([cells[cell]["delay"][0][e], cells[cell]["delay"][1][e]], load) for e in (0, 1))
+        delays[cell] = (rise * 1e9, fall * 1e9, cells[cell]["output"])
+    with open(os.path.join(folder, "cells_timed.v"), "w") as handle:
+        handle.write(logic_power.with_delays(read(KIT_VERILOG), delays))
+    starts, events = {}, []
+    for index, pin in enumerate(PINS):
+        starts[pin], found = edges(pin_time, pin_values[:, index], BRIDGE_THRESHOLD * vddd)
+        events += [(moment, pin, level) for moment, level in found]
+    with open(os.path.join(folder, "power_tb.v"), "w") as handle:
+        handle.write(testbench(starts, events, pin_time[-1]))
+    run(["iverilog", "-g2012", "-o", "power_tb.vvp", "power_tb.v", NETLIST, "cells_timed.v", KIT_PRIMITIVES],
+        folder, "iverilog.log")
+    output = run(["vvp", "-n", "power_tb.vvp"], folder, "vvp.log")
+    gate_strobes = [(int(code), int(ovr)) for code, ovr in re.findall(r"^strobe \d+ (\d+) (\d+)$", output, re.M)]
+    vcd = read(os.path.join(folder, "toggles.vcd"))
+    if not re.search(r"\$timescale\s+1ps\s+\$end", vcd):
+        fail("the VCD is not in picoseconds")
+    toggles = logic_power.vcd_toggles(vcd, int(round(start * 1e12)), int(round(stop * 1e12)))
+
+    # SUM
+    shares = logic_power.logic_energy(nets, instances, cells, toggles, vddd, driven)
+    seconds = stop - start
+    leakage = logic_power.leakage_power(instances, cells, vddd)
+    logic_uw = (shares["switching"] + shares["clock"] + shares["quiet"] + shares["outputs"]) / seconds * 1e6 + leakage * 1e6
+    inputs_uw = shares["inputs"] / seconds * 1e6
+    for code, ovr in strobes:
+        print(f"transistor code {code} ovr {ovr}")
+    for code, ovr in gate_strobes:
+        print(f"gate-level code {code} ovr {ovr}")
+    print(f"conversions = {len([s for s in strobes if not s[1]])}")
+    print(f"gate_codes_match = {int(bool(strobes) and strobes == gate_strobes)}")
+    print(f"vdda_uw = {vdda_uw:.4g}")
+    for name in ("clock", "switching", "quiet", "outputs"):
+        print(f"logic_{name}_uw = {shares[name] / seconds * 1e6:.4g}")
+    print(f"logic_leakage_nw = {leakage * 1e9:.4g}")
+    print(f"logic_uw = {logic_uw:.4g}")
+    print(f"inputs_uw = {inputs_uw:.4g}")
+    if not strobes or strobes != gate_strobes:
+        fail("the gate-level logic did not give the transistor run's codes, so its toggles are not those of the run")
+    print(f"total_uw = {vdda_uw + logic_uw + inputs_uw:.4g}")
+
+
+if __name__ == "__main__":
+    main()
