@@ -76,12 +76,19 @@ def done_in_order(codes):
 
 
 def endpoint_deviation(codes, percents):
-    """Largest distance of the codes from the line through the first and last."""
+    """Largest distance of the codes from the line through the first and last, in LSB of the span.
+
+    One LSB of the span is the run's own code step: the end codes' difference
+    over the LSBs between their levels.
+    """
     if any(code is None for code in codes) or len(codes) < 3:
         return None
     first, last = codes[0], codes[-1]
     slope = (last - first) / (percents[-1] - percents[0])
-    return max(abs(code - (first + slope * (p - percents[0]))) for code, p in zip(codes, percents))
+    codes_per_lsb = (last - first) / ((percents[-1] - percents[0]) / 100.0 * 1024)
+    if codes_per_lsb <= 0:
+        return None
+    return max(abs(code - (first + slope * (p - percents[0]))) for code, p in zip(codes, percents)) / codes_per_lsb
 
 
 def wake_times(found, enable_times):
