@@ -310,10 +310,12 @@ def read_columns(paths, vectors):
         except (OSError, ValueError) as error:
             raise SystemExit(f"logic_power: cannot read {path}: {error}")
         count = data.shape[1] // 2
-        if data.shape[1] != 2 * count or count == 0 or not np.all(np.isfinite(data)):
+        if data.shape[1] != 2 * count or count == 0 or not np.all(np.isfinite(data)) or offset + count > len(vectors):
             raise SystemExit(f"logic_power: {path} is garbled")
         if time is None:
             time = data[:, 0]
+        elif data.shape[0] != len(time) or np.any(data[:, 0] != time):
+            raise SystemExit(f"logic_power: {path} is not on the time axis of {paths[0]}")
         for index in range(count):
             columns[vectors[offset + index]] = data[:, 2 * index + 1]
         offset += count

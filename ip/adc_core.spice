@@ -1,7 +1,3 @@
-* Core of the macro, to be drawn: steering switches, integrating capacitors, comparator and pulse-width control
-* Measured at tt, schematic, in the whole circuit (benches/convert.sp): five
-* levels at 3 ... 97 % of the span to codes 159, 382, 634, 886, 1107, 1.13 LSB
-* from the end-point line; 0.20 V and 1.15 V to 0 and 1535 with OVR
 .subckt adc_core IREF_SW IOUT VCASC IB_CMP IB_PW IN_ON REF_ON SEL RST1 RST2 RST_CMP EN_CMP PD CMP VDDA VSSA
 Xswitch IREF_SW IOUT C1 C2 VCASC IN_ON REF_ON SEL RST1 RST2 CMP VDDA VSSA cur_switch
 Xcaps C1 C2 VSSA int_caps

@@ -1,6 +1,3 @@
-* Analog part of the macro: reference mirror, input V-to-I converter and the core
-* Measured at tt, schematic: 96.8 uW from VDDA over two frames at 100 kS/s
-* (benches/power.sp); 0.013 uA in power-down (benches/pdown.sp)
 .include adc_core.spice
 .subckt adc_top VIN IREF IN_ON REF_ON SEL RST1 RST2 RST_CMP EN_REF EN_CMP BYP PD CMP VDDA VSSA
 Xreference IREF IREF_SW IOFS VSET IB_OPA IB_CMP IB_PW VCASC EN_REF BYP PD VDDA VSSA ref_mirror

@@ -1,11 +1,3 @@
-* Measured at tt, schematic:
-*   benches/comparator.sp (with pulse_ctl): delay 6.48 ns, crossing to CMP fall
-*   16.07 ns, run-in -17.6 ps (the crossing now comes 47 ns after release, since
-*   DIS is held 2.45 ns after RST falls), delay change over 0.02 ... 0.47 V
-*   40 ps, 84.2 uA on, 1.9 nA with EN_CMP low
-*   benches/cmp_noise.sp: 57.7 uV rms per comparison, preamplifier pole
-*   4.41 ns, preamplifier gain 3.5
-
 .subckt comparator CP CN SEL DOUT DIS IB_CMP EN_CMP PD VDDA VSSA
 
 * ENABLE LOGIC

@@ -1,8 +1,3 @@
-* Current steering and resets around the two integrating capacitors
-* Measured, schematic, benches/cur_switch.sp (tt / slow_cold / fast_hot): reset
-* residue from 0.25 V against one from 0 V 0.09 / 0.35 / 0.19 uV in an 8 ns pulse;
-* fixed reset injection -1.76 / -1.64 / -1.90 mV; held-node leakage at 0.46 V
-* 0.7 / 0.0 / 40 nA; switch-gate skew 20 / 44 / 20 ps
 .subckt cs_inv A Y VH VL wn=0.5u wp=1u
 XMP Y A VH VH sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 XMN Y A VL VL sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}

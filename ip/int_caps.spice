@@ -1,6 +1,3 @@
-* Integrating capacitors C1 and C2, four cap_cmim units each for a common-centroid ABBA/BAAB placement
-* Measured, schematic, benches/noise.sp: V_FS = I_REF T / C = 115.5 mV at tt,
-* 128.8 mV at slow_cold, 104.8 mV at fast_hot
 .subckt int_caps C1 C2 VSSA
 * 46.55 um square units: 3.25 pF each, 13 pF a capacitor, so V_FS = I_REF T / C = 0.115 V
 XC1A C1 VSSA cap_cmim w=46.55u l=46.55u

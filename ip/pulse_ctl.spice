@@ -1,7 +1,3 @@
-* Measured at tt, schematic, benches/comparator.sp: CMP pulse 9.59 ns, DIS held
-* 2.45 ns after CMP falls, 1.05 pC from VDDA per pulse, 14.7 nA idle; the same
-* hold follows RST falling
-
 .subckt pulse_ctl DOUT CMP DIS IB_PW RST VDDA VSSA
 
 * INPUT

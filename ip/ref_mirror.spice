@@ -1,11 +1,3 @@
-* ref_mirror at tt, schematic, from benches/ref_mirror.sp:
-*   I_REF 30.52 uA, moves 0.071 % for a switch drain of 0 to 0.55 V
-*   I_OFS 11.24 uA, moves 0.50 % for node S at 0.6 to 0.8 V
-*   VSET 0.716 V, 73.9 uV rms from 1 Hz to 100 MHz (.noise)
-*   VSET 1.2 mV off 1.2 us after PD falls, BYP high for the first 0.8 us
-*   I_REF noise 4.13 pA/rtHz at 100 kHz, 1.53 pA/rtHz at 1 MHz (.noise)
-*   I_REF within 0.05 % 297 ns after EN_REF rises
-*   VDDA 64.3 uA with I_REF on, 2.2 nA in power-down (transient)
 .subckt ref_mirror IREF IREF_SW IOFS VSET IB_OPA IB_CMP IB_PW VCASC EN_REF BYP PD VDDA VSSA
 
 * CONTROL

@@ -1,11 +1,3 @@
-* vi_conv: input voltage-to-current converter
-* Measured at tt, schematic:
-*   benches/vi_loop.sp  phase margin 87.7 deg, gain margin 19.0 dB, unity gain
-*                       2.4 MHz, lowest PMOS gate 0.31 V (VIN 0.40/0.65/0.90 V,
-*                       drain 0/0.47 V)
-*   benches/vi_dc.sp    I_IN 1.68 ... 16.58 uA over VIN 0.40 ... 0.90 V,
-*                       29.8 uS, INL 0.06 LSB, drain 0 ... 0.47 V moves I_IN 41 ppm
-
 .subckt vi_conv VIN VSET S IOUT IB_OPA PD VDDA VSSA
 Xstage VIN S G IOUT VSSA vi_stage
 Xamp S VSET G IB_OPA PD VDDA VSSA vi_opamp

@@ -190,6 +190,25 @@ def switching_energy_pin_charge_and_delay_of_a_known_run():
 
 
 @case
+def columns_of_two_files_and_their_faults():
+    import tempfile
+    folder = tempfile.mkdtemp()
+    time = np.array([0.0, 1e-9, 2e-9])
+    first, second = os.path.join(folder, "a.txt"), os.path.join(folder, "b.txt")
+    np.savetxt(first, np.column_stack([time, [1, 2, 3], time, [4, 5, 6]]))
+    np.savetxt(second, np.column_stack([time, [7, 8, 9]]))
+    axis, columns = logic_power.read_columns([first, second], ["x", "y", "z"])
+    assert list(columns["z"]) == [7, 8, 9] and list(columns["x"]) == [1, 2, 3], columns
+    assert fails(logic_power.read_columns, [first, second], ["x", "y"])
+    np.savetxt(second, np.column_stack([time * 2, [7, 8, 9]]))
+    assert fails(logic_power.read_columns, [first, second], ["x", "y", "z"])
+    with open(second, "w") as handle:
+        handle.write("0 1\nnot numbers\n")
+    assert fails(logic_power.read_columns, [first, second], ["x", "y", "z"])
+    assert fails(logic_power.read_columns, [first, os.path.join(folder, "missing.txt")], ["x", "y", "z"])
+
+
+@case
 def energy_interpolates_with_load():
     assert abs(logic_power.at_load([1.0, 3.0], logic_power.LOADS[1] / 2) - 2.0) < 1e-12
 

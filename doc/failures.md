@@ -1,9 +1,11 @@
 # Design failures
 
-Each failure met while building the first cut, with its cause and fix. Figures
-are from the schematic. Those of the whole circuit come from scratch copies of
-the convert deck's circuit run at tt for one to three frames, unless a deck is
-named; those of the blocks come from the block decks named in each block's file.
+Each failure met while building, with its cause and fix. Figures are from the
+schematic. Those of the whole circuit come from scratch copies of the convert
+deck's circuit run at tt for one to three frames, unless a deck is named; those
+of the blocks come from the block decks named with them. The power bench's come
+from its own runs at tt (the replay's from its run folder, replayed again in
+Icarus).
 
 ## Whole circuit and logic
 
@@ -37,8 +39,26 @@ named; those of the blocks come from the block decks named in each block's file.
   flip-flops and 438 cells in all.
 - **The logic as kit cells does not simulate in CI time.** With 438 cells (about
   4,000 PSP transistors), 2 us of the logic alone took 8 CPU minutes; with
-  reltol 1e-3 the run stopped at 0.45 us on 'timestep too small'. Not fixed: the
-  power row stays open and the deck prints the analog supply alone.
+  reltol 1e-3 the run stopped at 0.45 us on 'timestep too small'. Fix: the power
+  bench simulates each kit cell type once at transistor level (switching energy
+  at two loads, clock energy, pin charge, delay, leakage) and weights the
+  energies by the toggles of the Yosys netlist, replayed in Icarus with the
+  logic inputs of the same whole-circuit run.
+- **The unguarded clock would have cost a fifth of the power row.** The cell
+  runs gave 11.35 fJ for each clock edge of sg13g2_dfrbpq_1 at tt, so the 59
+  flip-flops on the free-running clock alone took 26.8 uW, and the total came to
+  about 135 uW against 130. Fix: Yosys puts every group of registers that share
+  an enable behind a kit clock gate (sg13g2_lgcp_1); 15 flip-flops and 6 gates
+  stay on the free clock.
+- **The gate-level replay gave no code.** Icarus cannot read the specify blocks
+  of the kit's Verilog cells, and with them stripped, the delayed_ inputs that
+  their timing checks drive were left floating, so every register stayed X. Fix:
+  the copy ties each delayed_ input to its pin.
+- **The timed replay converted 633 to 1145.** With its measured delay on the
+  clock gate, the gated registers took their clock after the data of the free
+  ones had moved, a hold race that a built clock tree does not have. Fix: the
+  clock gates get no delay in the replay; every other cell keeps its measured
+  one, and the replay then gave the transistor run's codes.
 - **A looser tolerance moved a code by 4 LSB.** With reltol 1e-3 the 3 % level
   converted to 139 instead of 143, and ran no faster. Fix: whole-circuit decks
   keep reltol 1e-4 and take a 5 ns maximum step, which halved the run time.
