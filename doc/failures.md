@@ -46,8 +46,9 @@ Icarus).
   logic inputs of the same whole-circuit run.
 - **The unguarded clock would have cost a fifth of the power row.** The cell
   runs gave 11.35 fJ for each clock edge of sg13g2_dfrbpq_1 at tt, so the 59
-  flip-flops on the free-running clock alone took 26.8 uW, and the total came to
-  about 135 uW against 130. Fix: Yosys puts every group of registers that share
+  flip-flops on the free-running clock would take 26.8 uW for their clock
+  alone, which puts the total near 135 uW against 130 (reckoned from those
+  energies, not simulated). Fix: Yosys puts every group of registers that share
   an enable behind a kit clock gate (sg13g2_lgcp_1); 15 flip-flops and 6 gates
   stay on the free clock.
 - **The gate-level replay gave no code.** Icarus cannot read the specify blocks
