@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 CELLS_LIB   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/konslope_accum.sv rtl/konslope_logic.sv
+CONFIGS := signoff/core.toml signoff/konslopeadc.toml
 VERILATOR_FLAGS := --cc --exe --build -j 2 -O2 -Wall --Wno-fatal
 
 .PHONY: all cosim logic test test-logic test-scripts signoff demo clean
@@ -45,11 +46,11 @@ test-scripts:
 
 # SIGN-OFF
 signoff: all
-	signoff run signoff/konslopeadc.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: all test-logic test-scripts
 	cat signoff/pending
-	signoff run signoff/konslopeadc.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 demo: all
 	signoff sim signoff/konslopeadc.toml dc_levels --corner tt
