@@ -172,7 +172,7 @@ far. Open rows are listed in signoff/pending.
      - major
      - convert starts each conversion by a rising EN after the last has ended; the rest waits for the corner work
      - the sign-off run of this revision
-     - 180 CPU minutes and 41.5 minutes on 8 cores (convert 41.3, dc_levels and wakeup about 21 a corner, power 16.5): open (cpu_time)
+     - clean-clone .ci/run: 151 CPU minutes and 37.5 minutes on 8 cores (convert 34.0, dc_levels and wakeup about 17 a corner, power 13.3): open (cpu_time)
    * - V11
      - the review table was docs/review.md; block files opened with headers of figures
      - minor

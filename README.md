@@ -123,13 +123,14 @@ run does not run them, as no row of the specification reads them).
 
 ### Run time
 
-One core each, in the sign-off run of this revision on 8 cores: convert 41.3
-minutes, dc_levels 20.7 / 21.7 / 20.8 and wakeup 21.1 / 21.8 / 21.2 at tt /
-slow_cold / fast_hot, power 16.5, pdown 0.8 a corner, noise 0.2 a corner and
-vi_loop 0.1 a corner; the planted fault's three vi_loop runs took 7 s. The
-whole run took 180 CPU minutes and 41.5 minutes, against the 120 CPU minutes and
-30 minutes that CI aims at (open in signoff/pending). Each whole-circuit
-conversion costs 5 to 6 CPU minutes.
+One core each, in the clean-clone `.ci/run` of this revision on 8 cores:
+convert 34.0 minutes, dc_levels 16.7 / 17.0 / 16.5 and wakeup 16.4 / 16.9 /
+16.5 at tt / slow_cold / fast_hot, power 13.3, pdown 0.6 a corner, noise 0.2 a
+corner and vi_loop 3 s a corner; the planted fault's three vi_loop runs took
+6 s. The whole `.ci/run` took 37.5 minutes and 151 CPU minutes, against the 120
+CPU minutes and 30 minutes that CI aims at (open in signoff/pending). The same
+sign-off run with five block decks beside it took 180 CPU minutes. Each
+whole-circuit conversion costs 5 to 6 CPU minutes.
 
 ## Using it
 
@@ -137,9 +138,10 @@ Two commands set everything up on a fresh machine of this kind and run it:
 
     make demo    # builds the logic for ngspice and converts three levels
                  # (3, 50 and 97 % of the span) at typical, printing the codes
-    make test    # unit tests of the logic and scripts, then signoff run, whole
+    make test    # unit tests of the logic and scripts, then signoff run, whole,
+                 # on each configuration (signoff/core.toml, signoff/konslopeadc.toml)
 
-`make demo` takes about 21 CPU minutes. The project needs these tools, which
+`make demo` takes about 17 CPU minutes. The project needs these tools, which
 the machine provides: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys
 (read_slang), Python 3 with numpy, the IHP SG13G2 kit under $PDK_ROOT, and
 signoff, the sign-off command. The last line of a signoff run is its verdict,
