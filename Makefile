@@ -6,9 +6,9 @@ RTL := rtl/konslope_accum.sv rtl/konslope_logic.sv
 CONFIGS := signoff/core.toml signoff/konslopeadc.toml
 VERILATOR_FLAGS := --cc --exe --build -j 2 -O2 -Wall --Wno-fatal
 
-.PHONY: all cosim logic test test-logic test-scripts signoff demo clean
+.PHONY: all cosim logic test test-logic test-scripts signoff demo clean crossings dc-mismatch
 
-all: cosim logic
+all: cosim logic layout
 
 # LOGIC FOR NGSPICE
 cosim: build/cosim/konslope_cosim.so
@@ -25,6 +25,20 @@ build/logic/konslope_logic.v: tools/synth_logic.ys $(RTL)
 	mkdir -p build/logic
 	sed -e 's|LIBERTY|$(CELLS_LIB)|g' -e 's|OUT|$@|' -e 's|\.\./rtl/|rtl/|g' tools/synth_logic.ys > build/logic/synth.ys
 	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -s build/logic/synth.ys
+
+# CORE LAYOUT
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
+
+layout: build/layout/adc_core.gds
+
+build/layout/adc_core.gds: layout/core.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/core.py $@
+
+layout-plot: build/layout/adc_core.gds
+	$(PYTHON_EXE) layout/plot_core.py build/layout/adc_core.gds doc/core.png
 
 # UNIT TESTS
 test-logic: build/tests/decode build/tests/sequence
@@ -51,6 +65,17 @@ signoff: all
 test: all test-logic test-scripts
 	cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# RECORDS OUTSIDE CI
+# Crossed corners of each block's shortest deck, and the whole circuit's DC
+# levels with four mismatch samples; results are recorded in doc/records.md.
+CROSSINGS := ss_cold_low_bcs,ss_cold_low_wcs,ff_hot_low_bcs,ff_hot_low_wcs,ss_hot_high_bcs,ss_hot_high_wcs,ff_cold_high_bcs,ff_cold_high_wcs
+
+crossings: all
+	signoff sim tools/crossings.toml vi_loop ref_mirror mirror_loop cur_switch comparator pdown --corner $(CROSSINGS) --out build/crossings
+
+dc-mismatch: all
+	signoff sim tools/dc_mismatch.toml dc_levels --corner tt --samples 4 --out build/dc_mismatch
 
 demo: all
 	signoff sim signoff/konslopeadc.toml dc_levels --corner tt

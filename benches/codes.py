@@ -4,7 +4,8 @@
 The deck writes codes.txt with wrdata: v(valid) v(ovr) v(vin) v(en) v(q10) ... v(q0).
 Each rising VALID is one conversion; its CODE and OVR are read 20 ns later and
 its level is the input voltage at that moment (the input moves only after the
-conversion has ended).
+conversion has ended). The wakeup deck also writes pd.txt, v(pd), for the
+times at which the circuit wakes.
 """
 import os
 import sys
@@ -12,8 +13,9 @@ import sys
 import numpy as np
 
 SPAN = (0.40, 0.90)            # input span, V
-LEVELS = {"convert": [3, 25, 50, 75, 97], "dc_levels": [3, 50, 97], "wakeup": [50], "power": [50]}
-OUT_OF_RANGE = {"convert": {"low": 0.20, "high": 1.15}}
+LEVELS = {"convert": [3, 25, 50, 75, 97], "dc_levels": [3, 50, 97], "core_levels": [3, 50, 97], "wakeup": [3, 97], "power": [50]}
+# the overrange deck's inputs lie at least this far outside the span
+OUT_OF_SPAN = 0.1
 FULL_CODE = 1535
 COLUMNS = 15
 # the input node sits behind the bench's 100 ohm, a few mV from its level
@@ -46,11 +48,6 @@ def strobes(time, columns, threshold):
         code = int(sum(int(bit) << (10 - position) for position, bit in enumerate(bits)))
         found.append((time[index], code, bool(columns[sample, 1] > threshold), columns[sample, 2]))
     return found
-
-
-def enables(time, columns, threshold):
-    high = columns[:, 3] > threshold
-    return [time[i] for i in np.flatnonzero(~high[:-1] & high[1:]) + 1]
 
 
 def at_level(found, volts):
@@ -91,33 +88,89 @@ def endpoint_deviation(codes, percents):
     return max(abs(code - (first + slope * (p - percents[0]))) for code, p in zip(codes, percents)) / codes_per_lsb
 
 
-def wake_times(found, enable_times):
-    """Time from each enable to its first code within 2 LSB of a settled code of the same level.
+def pd_edges(path, threshold):
+    """Times at which PD falls and rises."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"codes: cannot read {path}: {error}")
+    if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise SystemExit(f"codes: {path} is not a time and PD column")
+    time, high = data[:, 0], data[:, 1] > threshold
+    falls = [time[i] for i in np.flatnonzero(high[:-1] & ~high[1:]) + 1]
+    rises = [time[i] for i in np.flatnonzero(~high[:-1] & high[1:]) + 1]
+    return falls, rises
 
-    A settled code is any code that is not the first after an enable: the
-    circuit was already on when it was converted.
+
+def wake_figures(found, falls, rises):
+    """Wake time at each level, from PD falling to the first code within 2 LSB of the settled code.
+
+    A settled code is one that is not the first after PD falls; the latest of
+    each level is taken. One LSB of the span is the settled codes' step from
+    3 % to 97 %.
     """
+    if not falls:
+        raise SystemExit("codes: PD never falls in the run")
     firsts = set()
-    for enable in enable_times:
-        after = [entry for entry in found if entry[0] > enable]
+    for fall in falls:
+        after = [entry for entry in found if entry[0] > fall]
         if after:
             firsts.add(after[0][0])
-    settled = [entry for entry in found if entry[0] not in firsts and not entry[2]]
-    times = []
-    for enable in enable_times:
-        first = None
-        for entry in (entry for entry in found if entry[0] > enable and not entry[2]):
-            references = [other for other in settled if other[0] != entry[0] and abs(other[3] - entry[3]) < LEVEL_TOLERANCE]
-            if any(abs(other[1] - entry[1]) <= 2 for other in references):
-                first = entry[0] - enable
-                break
-        times.append(first)
-    return times
-
-
-def figures(bench, found, enable_times):
+    settled = {}
+    for percent in LEVELS["wakeup"]:
+        hits = [entry for entry in at_level(found, level_volts(percent))
+                if entry[0] not in firsts and not entry[2]]
+        settled[percent] = hits[-1][1] if hits else None
     out = {}
-    if bench in ("convert", "dc_levels"):
+    for percent, code in settled.items():
+        out[f"code_settled_{percent:02d}"] = code if code is not None else -1
+    low, high = LEVELS["wakeup"][0], LEVELS["wakeup"][-1]
+    if settled[low] is None or settled[high] is None or settled[high] <= settled[low]:
+        out["codes_per_lsb"] = -1
+        out["wake_us"] = 999
+        return out
+    codes_per_lsb = (settled[high] - settled[low]) / ((high - low) / 100.0 * 1024)
+    out["codes_per_lsb"] = round(codes_per_lsb, 4)
+    times = []
+    for fall in falls:
+        after = [entry for entry in found if entry[0] > fall and not entry[2]]
+        if not after:
+            times.append(None)
+            continue
+        percent = next((p for p in LEVELS["wakeup"] if abs(after[0][3] - level_volts(p)) < LEVEL_TOLERANCE), None)
+        out[f"code_first_{percent:02d}" if percent is not None else "code_first_unknown"] = after[0][1]
+        wake = None
+        if percent is not None:
+            for entry in after:
+                if abs(entry[3] - level_volts(percent)) < LEVEL_TOLERANCE and abs(entry[1] - settled[percent]) <= 2 * codes_per_lsb:
+                    wake = entry[0] - fall
+                    break
+        times.append(wake)
+        if percent is not None:
+            out[f"wake_{percent:02d}_us"] = round(wake * 1e6, 3) if wake is not None else 999
+    out["wake_us"] = max(round(t * 1e6, 3) if t is not None else 999 for t in times)
+    in_pd = 0
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        end = later[0] if later else float("inf")
+        in_pd += len([entry for entry in found if rise <= entry[0] < end])
+    out["strobes_in_pd"] = in_pd
+    out["pd_dropped"] = int(bool(rises) and in_pd == 0)
+    return out
+
+
+def figures(bench, found, pd_path, threshold):
+    out = {}
+    if bench == "overrange":
+        for side, beyond in (("low", lambda volts: volts < SPAN[0] - OUT_OF_SPAN),
+                             ("high", lambda volts: volts > SPAN[1] + OUT_OF_SPAN)):
+            hits = [entry for entry in found if beyond(entry[3])]
+            code, ovr = (hits[0][1], int(hits[0][2])) if hits else (-1, 0)
+            out[f"code_{side}"] = code
+            out[f"ovr_{side}"] = ovr
+            out[f"saturated_{side}"] = int(bool(ovr) and code == (0 if side == "low" else FULL_CODE))
+        out["saturated"] = min(out["saturated_low"], out["saturated_high"])
+    elif bench in ("convert", "dc_levels", "core_levels"):
         percents = LEVELS[bench]
         codes = converted(found, percents)
         for percent, code in zip(percents, codes):
@@ -126,19 +179,8 @@ def figures(bench, found, enable_times):
         deviation = endpoint_deviation(codes, percents)
         name = "worst_dev_lsb" if bench == "convert" else "mid_dev_lsb"
         out[name] = round(deviation, 3) if deviation is not None else 999
-        for side, volts in OUT_OF_RANGE.get(bench, {}).items():
-            hits = at_level(found, volts)
-            code, ovr = (hits[0][1], int(hits[0][2])) if hits else (-1, 0)
-            out[f"code_{side}"] = code
-            out[f"ovr_{side}"] = ovr
-            out[f"saturated_{side}"] = int(bool(ovr) and code == (0 if side == "low" else FULL_CODE))
     elif bench == "wakeup":
-        times = wake_times(found, enable_times)
-        if not times:
-            raise SystemExit("codes: no enable in the run")
-        for index, value in enumerate(times):
-            out[f"wake{index + 1}_us"] = round(value * 1e6, 3) if value is not None else 999
-        out["wake_us"] = max(out[f"wake{index + 1}_us"] for index in range(len(times)))
+        out.update(wake_figures(found, *pd_edges(pd_path, threshold)))
     elif bench == "power":
         out["conversions"] = len([entry for entry in found if not entry[2]])
     else:
@@ -147,16 +189,18 @@ def figures(bench, found, enable_times):
 
 
 def main():
-    if len(sys.argv) not in (2, 3):
-        raise SystemExit("usage: codes.py BENCH [FILE]")
+    if len(sys.argv) not in (2, 3, 4):
+        raise SystemExit("usage: codes.py BENCH [CODES [PD]]")
     bench = sys.argv[1]
-    path = sys.argv[2] if len(sys.argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "codes.txt")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = sys.argv[2] if len(sys.argv) >= 3 else os.path.join(folder, "codes.txt")
+    pd_path = sys.argv[3] if len(sys.argv) == 4 else os.path.join(os.path.dirname(path) or ".", "pd.txt")
     threshold = float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2
     time, columns = read(path)
     found = strobes(time, columns, threshold)
     for entry in found:
         print(f"conversion at {entry[0] * 1e6:.3f} us: vin {entry[3]:.4f} V code {entry[1]} ovr {int(entry[2])}")
-    for name, value in figures(bench, found, enables(time, columns, threshold)).items():
+    for name, value in figures(bench, found, pd_path, threshold).items():
         print(f"{name} = {value}")
 
 

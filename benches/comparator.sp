@@ -130,6 +130,10 @@ VRST rst 0 PWL(0 {vddd}
 + {ts6+2n} {vddd} {ts6+2.1n} 0 {tc6+40n} 0 {tc6+40.1n} {vddd}
 + {ts7+2n} {vddd} {ts7+2.1n} 0 {tc7+40n} 0 {tc7+40.1n} {vddd})
 
+* Tight tolerance: at the default reltol the timestep alone moved the
+* run-in and level figures by tens of ps from one event to the next.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 tran 0.05n 2200n 0 0.1n

@@ -1,4 +1,4 @@
-konslopeadc convert: five levels in the span, then one below and one above the code range
+konslopeadc convert: five levels in the span
 .include whole.inc
 
 * LEVELS
@@ -6,26 +6,23 @@ konslopeadc convert: five levels in the span, then one below and one above the c
 * later one is started by a rising EN every 4.6 us, so the rate is not the
 * product's; each level is set 0.5 us before its EN rises, after the
 * previous conversion has ended.
+Xclock clk_src 0 clock_burst
 VPD pd_src 0 pwl(0 {vddd} 100n {vddd} 101n 0)
 VEN en_src 0 pwl(0 {vddd}
 + 5.31u {vddd} 5.311u 0 5.51u 0 5.511u {vddd}
 + 9.91u {vddd} 9.911u 0 10.11u 0 10.111u {vddd}
 + 14.51u {vddd} 14.511u 0 14.71u 0 14.711u {vddd}
-+ 19.11u {vddd} 19.111u 0 19.31u 0 19.311u {vddd}
-+ 23.71u {vddd} 23.711u 0 23.91u 0 23.911u {vddd}
-+ 28.31u {vddd} 28.311u 0 28.51u 0 28.511u {vddd})
++ 19.11u {vddd} 19.111u 0 19.31u 0 19.311u {vddd})
 VVIN vin_src 0 pwl(0 0.415
 + 5.01u 0.415 5.011u 0.525
 + 9.61u 0.525 9.611u 0.65
 + 14.21u 0.65 14.211u 0.775
-+ 18.81u 0.775 18.811u 0.885
-+ 23.41u 0.885 23.411u 0.2
-+ 28.01u 0.2 28.011u 1.15)
++ 18.81u 0.775 18.811u 0.885)
 
 .options method=gear reltol=1e-4
 .save v(valid) v(ovr) v(vin) v(en) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 + v(xtop.xcore.c1) v(xtop.xcore.c2) i(VDDA)
-.tran 5n 32.6u
+.tran 5n 23.4u
 .control
 set num_threads=1
 run

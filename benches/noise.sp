@@ -68,7 +68,7 @@ ac lin 1 1meg 1meg
 let c = abs(i(VC1))/(2*pi*1e6)
 let vfs = abs($iref)*$period/c
 set vfs = $&vfs
-let cg = abs(v(xcmp.ap) - v(xcmp.an))
+let cg = abs(v(xcmp.g1) - v(xcmp.g2))
 set cmpgain = $&cg
 let lsbc = 2048*$gain/abs($iref)*0.5/1024
 set lsbcodes = $&lsbc
@@ -111,10 +111,11 @@ let q2 = mean((y[1,n-1]+y[0,n-2])/2*(frequency[1,n-1]-frequency[0,n-2]))*(n-1)
 let r = 2048*sqrt(q2)/(4*$period*abs($iref))
 set irefcodes = $&r
 
-* comparator: preamplifier output noise above 1 MHz over its gain at 1 MHz;
+* comparator: noise above 1 MHz at the gain/latch stage's diode pair, the
+* last linear node, over the gain to it at 1 MHz, so every stage counts;
 * slower noise is common to the comparisons that cancel delay and offset.
 * Each voltage-to-time error enters twice: weight 8/3 in power.
-noise v(xcmp.ap, xcmp.an) VCP dec 20 1meg 10g
+noise v(xcmp.g1, xcmp.g2) VCP dec 20 1meg 10g
 let vn = onoise_total/$cmpgain
 set cmpv = $&vn
 

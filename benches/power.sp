@@ -3,6 +3,7 @@ konslopeadc power: two frames converting at 100 kS/s, the analog supply, the log
 
 * TWO FRAMES AT MID-SPAN
 * PD falls at 100 ns; the frames run from 0.9 us to 20.9 us.
+Xclock clk_src 0 clock_burst
 VPD pd_src 0 pwl(0 {vddd} 100n {vddd} 101n 0)
 VEN en_src 0 {vddd}
 VVIN vin_src 0 0.65

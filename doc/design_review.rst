@@ -21,20 +21,20 @@ far. Open rows are listed in signoff/pending.
      - a 3 % input crosses 18 ns into the MSB ramp, before the comparator has settled
      - major
      - one clock of I_REF into C1 with the sample (1+epsilon), so every crossing comes at least T into its ramp
-     - comparator deck (runin_ps); convert and dc_levels at 3 %
-     - run-in -17.6 ps at tt against 10 ps since DIS is held 2.45 ns after RST falls: open; the 3 % level converts at every corner (dc_levels: 159 / 254 / 85)
+     - comparator deck (runin_ps, now at reltol 1e-4); convert and dc_levels at 3 %
+     - run-in 1.4 / 1.4 / 1.5 ps on the falling CMP edge at tt / slow_cold / fast_hot, at most 4.4 ps at the crossed corners: met; the 3 % level converts at every corner (dc_levels 167 / 263 / 87)
    * - R2
      - the comparator budget was below the kT/C-style noise bound
      - major
      - 25 uV per comparison, preamplifier pole <= 8 ns, up to 90 uA gated
      - cmp_noise and comparator decks, every corner
-     - 57.7 / 54.9 / 58.0 uV rms against 25: open; pole 4.4 / 3.6 / 5.3 ns and delay 6.5 / 7.8 / 5.2 ns met; 98.7 uA at fast_hot: open
+     - 111.6 / 109.7 / 110.1 uV rms with every stage in the estimate (the first cut was 249 uV, not 58): open; pole 4.3 / 3.6 / 5.2 ns, delay 9.0 / 9.1 / 9.3 ns and 75.7 / 60.2 / 89.1 uA on: met
    * - R3
      - noise summed in codes at fast_hot, wrong comparator weight
      - major
      - budget redone in LSB at fast_hot with the 8/3 weight
      - noise deck, each term printed
-     - 0.72 LSB rms at fast_hot against 0.4: open (comparator 0.52, I_REF 0.44)
+     - 0.90 / 0.71 / 1.07 LSB rms at tt / slow_cold / fast_hot, with every comparator stage now in the estimate (comparator 0.99, I_REF 0.36, I_IN path 0.23 at fast_hot): open
    * - R4
      - V-to-I gate out of headroom at slow_cold, 97 %
      - major
@@ -63,32 +63,32 @@ far. Open rows are listed in signoff/pending.
      - an input above the range gave a wrong in-range code
      - major
      - OVR and saturated code; MSB stage bounded
-     - convert (0.20 V and 1.15 V); sequence test
-     - 0 and 1535, both with OVR, at tt; sequence test passes
+     - overrange deck at every corner (VIN at VDDA and at 0.2 V); sequence test
+     - 1535 and 0 with OVR at tt and fast_hot; at slow_cold ngspice stops with 'timestep too small' at the zero-input MSB crossing, which 1+epsilon places exactly one clock into the ramp, on a clock edge: open; sums up to 16 codes read as zero input, after zero input gave code 1 (slow_cold) and 5 (tt, fast_hot) without OVR; the sequence test passes
    * - R9
      - reset residue made gain 2 - rho
      - major
      - residue <= 50 uV from 0.25 V in the shortest pulse
      - cur_switch deck, every corner
-     - 0.24 / 0.19 / 0.04 uV: met; the model's use of it is not yet built
+     - 0.58 / 21.0 / 0.75 uV with the thick-oxide reset switches: met; the model's use of it is not yet built
    * - R10
      - reset-switch leakage drooped the held capacitor at fast_hot
      - major
-     - <= 10 nA a node at fast_hot
+     - <= 10 nA a node at fast_hot: thick-oxide reset switches (100u/0.45u) with half-size dummies, I_IN switches at 0.13 um
      - cur_switch deck (leak_na)
-     - 38.7 nA at fast_hot: open
+     - 0.010 / 0 / 1.06 nA at tt / slow_cold / fast_hot: met; the model's use of it is not yet built
    * - R11
      - power sum left out the logic
      - major
      - power row with the logic as kit cells; registers that share an enable behind kit clock gates
      - power bench, tt
-     - 116.0 uW at tt (VDDA 96.8, logic 16.0, its input pins 3.2): met
+     - not judged in this revision: the gate-level replay loses a comparator event raced against a clock edge, a fault of the logic (open); VDDA alone 94.0 uW at tt
    * - R12
      - VSET could not settle and filter at once
      - major
      - R-C filter bypassed for 16 clocks after PD falls
      - wakeup deck, every corner; VSET term of the noise deck
-     - 4.1 us at tt; at slow_cold and fast_hot the first code is 4 and 7 codes from the settled one: open (S2); VSET term 0.10 LSB at fast_hot
+     - 4.25 / 4.19 us at tt / slow_cold; at fast_hot the first codes are 948 and 95 against the settled 941 and 87, with VSET 3.6 and 3.9 mV low at the first samples: open (V1)
    * - S1
      - the fourth-edge cut-off saturated in-span codes at slow_cold (threshold 512 (3 - D/T))
      - major
@@ -99,14 +99,14 @@ far. Open rows are listed in signoff/pending.
      - bypassing the filter resistor still charges the filter capacitor through R_set
      - major
      - a 17-cell fast-charge leg into R_set/17 during BYP
-     - ref_mirror deck (vset_wake_mv)
-     - 1.23 / 2.34 / 6.44 mV 1.2 us after PD falls, against 0.5: open
+     - mirror_match deck (vset_wake_abs_mv), every corner and eight mismatch samples at tt
+     - 0.15 / 0.45 / 2.46 mV at tt / slow_cold / fast_hot, eight samples at tt 0.05 to 2.35 mV, against 0.5: open (V1)
    * - S3
      - I_REF noise left out the input leg, multiplied by the x6 mirror
      - major
      - the mirror's gate line is filtered (1 Mohm, 5 pF) and charged fast at wake-up and EN_REF edges
      - noise deck (iref_lsb)
-     - 0.41 / 0.36 / 0.44 LSB: open
+     - I_REF 0.33 / 0.29 / 0.36 LSB with the gate filter at 330 kohm and 15 pF: open (V6)
    * - S4
      - EN raised with PD already low waited for a frame: 13 us
      - major
@@ -116,33 +116,33 @@ far. Open rows are listed in signoff/pending.
    * - V1
      - VSET 1.2 / 2.3 / 6.4 mV off at the first sample; the 16 pF filter settles through 474 kohm (7.6 us), and its noise needs tau I_set >= (1 + 2 VSET / V_deg) VSET kT / sigma^2
      - major
-     - VSET noise share, I_set, degeneration and settling aid chosen from that relation
-     - ref_mirror deck with eight seeds and at every corner; wakeup at every corner
-     - not yet: open in signoff/pending (vset_wake, wakeup)
+     - fast-charge switch made smaller (it leaked 18.7 nA through R_F at fast_hot); boost at 50 uA while BYP only; gate filter 330 kohm and 15 pF so the cells' gate leakage drops below 0.3 mV; thirteen attempts in doc/failures.md
+     - mirror_match at every corner and with eight seeds at tt; wakeup at every corner, first codes at 97 and 3 % against settled ones
+     - mirror_match 0.15 / 0.45 / -2.46 mV, eight samples at tt 0.05 to 2.35 mV (sigma 0.74 mV), against 0.5: open; wakeup met at tt and slow_cold (4.25, 4.19 us), missed at fast_hot (8 LSB)
    * - V2
      - dc_levels converts in the first three frames after PD, so a fast-leg offset e puts the mid code e/4 off the line
      - major
-     - levels converted with VSET and I_REF settled
-     - dc_levels printing VSET and I_REF at each sample
-     - not yet: open in signoff/pending (dc_levels_settled, dc_levels)
+     - dc_levels resets the logic with a PD pulse, waits 60 us with EN low and the clock stopped while VSET settles, then converts the three levels back to back
+     - dc_levels, printing VSET at each sample against its settled value and C1's rise over each epsilon clock
+     - 0.00 / 0.92 / 1.13 LSB (it was 1.02 / 2.27 / 3.34 in the first three frames after PD); VSET at the samples within 75 / 33 / 15 uV of its value at the end of the run: met
    * - V3
      - codes.py reported codes as LSB; one LSB is 0.99 / 1.10 / 0.89 codes at tt / slow_cold / fast_hot
      - minor
-     - each run's own codes per LSB
-     - test-scripts (deviation_in_lsb_of_a_steeper_run); convert and dc_levels
-     - convert 1.15 LSB at tt; dc_levels 1.02 / 2.27 / 3.34 LSB (2.5 and 3.0 codes at slow_cold and fast_hot were 2.27 and 3.34 LSB); the test passes. wakeup still judges codes: open (wakeup_lsb)
+     - each run's own codes per LSB; wakeup converts 97 and 3 % after PD and again settled, and takes its code step from the two settled codes
+     - test-scripts (deviation_in_lsb_of_a_steeper_run, tolerance_follows_the_runs_own_code_step); convert, dc_levels, wakeup
+     - test-scripts pass; wakeup takes 0.983 / 1.093 / 0.887 codes per LSB from its settled codes at 3 and 97 %: met
    * - V4
      - I_REF within 0.05 % only 297 / 618 / 2215 ns after EN_REF, which leads the epsilon clock by 600 ns
      - major
-     - I_REF settled at the epsilon clock
-     - ref_mirror deck at every corner
-     - not yet: open in signoff/pending (iref_on)
+     - no boost at EN_REF edges; the gate filter bypass held 250 ns past the edge pulse through 3.3 kohm; filter 330 kohm and 15 pF
+     - ref_mirror deck at every corner; dc_levels prints C1's rise over each epsilon clock
+     - I_REF within 0.05 % 313 / 296 / 465 ns after EN_REF, inside the 600 ns lead: met in the ref_mirror deck; in dc_levels C1 rises 0.6 to 0.9 % less over the epsilon clock in the first conversion after the 60 us wait than in the next two: open (iref_after_idle)
    * - V5
      - comparator 58 uV per comparison, latch noise not in the estimate, delay change of 202 ps over level at fast_hot
      - major
-     - both stages in the estimate; delay change <= 50 ps
-     - cmp_noise and comparator decks at every corner
-     - not yet: open in signoff/pending (comparator_noise, comparator_corners)
+     - cmp_noise takes the noise at the gain/latch diode pair with each stage's share; second PMOS stage, bleeds into the latch diodes, reltol 1e-4 in the comparator deck
+     - cmp_noise and comparator decks at every corner; cmp_match with eight seeds at tt
+     - delay change 9.7 / 42.1 / 31.0 ps (0.02 to 0.47 V, the deck's range): met; noise 111.6 / 109.7 / 110.1 uV against 25: open; offset spread 0.378 mV, SEL delay difference spread 337 ps (cmp_match)
    * - V6
      - the I_REF term of the noise estimate takes one window at full weight, without the conversion's weighting or the shared gate line's correlation
      - major
@@ -152,27 +152,27 @@ far. Open rows are listed in signoff/pending.
    * - V7
      - 40 nA from a held node at fast_hot: 0.6 mV in 200 ns
      - major
-     - <= 10 nA
+     - thick-oxide reset switches with half-size dummies; I_IN switches at 0.13 um
      - cur_switch deck at every corner
-     - not yet: open in signoff/pending (node_leakage)
+     - 0.010 / 0 / 1.06 nA: met
    * - V8
      - the mirror's follower loop is a feedback amplifier with no stability or start-up shown
      - major
-     - phase margin, normal and boosted; start-up from power-down
-     - a loop deck at every corner
-     - not yet: open in signoff/pending (mirror_loop)
+     - mirror_loop deck: loop broken by double injection between the input drain and the follower gate, normal and boosted; start-up from PD
+     - mirror_loop at every corner (own rows)
+     - phase margin 53.3 / 47.9 / 55.6 deg normal and 78.7 / 72.5 / 82.4 boosted, gain margin at least 17.6 dB, I_REF within 0.05 % 1174 / 1150 / 1160 ns after PD falls: met; at two crossed corners the start-up takes 7.1 and 7.4 us (doc/records.md)
    * - V9
      - the logic as kit cells ran 1.6 us in 14.2 CPU minutes and stopped on 'timestep too small', so a frame does not fit in CI
      - major
      - each kit cell type simulated at transistor level (switching energy at two loads, clock energy, pin charge, delay, leakage), weighted by the toggles of the Yosys netlist replayed in Icarus on the same run's logic inputs; registers that share an enable behind kit clock gates
      - power bench; test-scripts (test_logic_power)
-     - 116.0 uW at tt; the replay gave the transistor run's codes 633 and 634; 21 tests pass
+     - the method stands, but the replay no longer gives the transistor run's codes (a comparator event raced against a clock edge; open as logic_event_race), so the power row is not judged; VDDA 94.0 uW at tt
    * - V10
      - CI 21.6 min and 82 CPU minutes on one machine, 45 min and 158 CPU minutes on another; the new benches add to it
      - major
-     - convert starts each conversion by a rising EN after the last has ended; the rest waits for the corner work
+     - convert starts each conversion by a rising EN; the over-range levels moved to a deck of their own; decks that wait for VSET stop the clock (no breakpoints) with a 50 ns maximum step
      - the sign-off run of this revision
-     - clean-clone .ci/run: 151 CPU minutes and 37.5 minutes on 8 cores (convert 34.0, dc_levels and wakeup about 17 a corner, power 13.3): open (cpu_time)
+     - mirror_match 0.15 / 0.45 / -2.46 mV, eight samples at tt 0.05 to 2.35 mV (sigma 0.74 mV), against 0.5: open; wakeup met at tt and slow_cold (4.25, 4.19 us), missed at fast_hot (8 LSB)0
    * - V11
      - the review table was docs/review.md; block files opened with headers of figures
      - minor

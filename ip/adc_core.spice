@@ -3,6 +3,4 @@ Xswitch IREF_SW IOUT C1 C2 VCASC IN_ON REF_ON SEL RST1 RST2 CMP VDDA VSSA cur_sw
 Xcaps C1 C2 VSSA int_caps
 Xcomparator C1 C2 SEL DOUT DIS IB_CMP EN_CMP PD VDDA VSSA comparator
 Xpulse DOUT CMP DIS IB_PW RST_CMP VDDA VSSA pulse_ctl
-* estimate: routing from the core to the logic's input and the reset drivers
-CWCMP CMP VSSA 20f
 .ends adc_core

@@ -43,9 +43,9 @@ XMSD VSSA GD IREF_SW IREF_SW sg13_lv_pmos w=8u l=0.3u ng=2 as=1.36p ad=1.36p ps=
 XINB IN_ON INB VDDA VSSA cs_inv
 XNI INB GIB GI VDDA VSSA cs_nor2
 XNID IN_ON GI GIB VDDA VSSA cs_nor2
-* long channel for low leakage off C1; 20 uA needs only a few kohm on
-XMI1 C1 GI IOUT VSSA sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMID VSSA GIB IOUT VSSA sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* minimum length: the lv NMOS leaks least there (reverse short-channel effect)
+XMI1 C1 GI IOUT VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMID VSSA GIB IOUT VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * RESET DRIVE
 * reset = RSTn or (CMP and the capacitor is the held one)
@@ -54,22 +54,23 @@ XR1B RST1 R1B VDDA VSSA cs_inv
 XR1C R1B X1 R1N VDDA VSSA VSSA cs_nand2
 XR1D R1N R1M VDDA VSSA cs_inv wn=1u wp=2u
 XR1E R1M R1G VDDA VSSA cs_inv wn=4u wp=8u
+XR1F R1G R1D VDDA VSSA cs_inv wn=2u wp=4u
 XR2A CMP SELB X2 VDDA VSSA VSSA cs_nand2
 XR2B RST2 R2B VDDA VSSA cs_inv
 XR2C R2B X2 R2N VDDA VSSA VSSA cs_nand2
 XR2D R2N R2M VDDA VSSA cs_inv wn=1u wp=2u
 XR2E R2M R2G VDDA VSSA cs_inv wn=4u wp=8u
+XR2F R2G R2D VDDA VSSA cs_inv wn=2u wp=4u
 
 * RESET SWITCHES
-* 30u/0.13u: 13 pF from 0.25 V to well below 50 uV within an 8 ns pulse
-XMR1 C1 R1G VSSA VSSA sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=41u pd=41u
-XMR2 C2 R2G VSSA VSSA sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=41u pd=41u
+* Thick-oxide NMOS, because an lv switch of this on-resistance leaks more than
+* a held node allows when hot, at any length. 100u/0.45u still settles 13 pF
+* from 0.25 V within the shortest pulse at ss, 1.08 V and -40 C.
+XMR1 C1 R1G VSSA VSSA sg13_hv_nmos w=100u l=0.45u ng=10 as=17p ad=17p ps=134u pd=134u
+XMR2 C2 R2G VSSA VSSA sg13_hv_nmos w=100u l=0.45u ng=10 as=17p ad=17p ps=134u pd=134u
+* half-size dummies, gates one inverter after the switch's, take back the
+* channel charge that the switch leaves on the capacitor
+XMR1D C1 R1D C1 VSSA sg13_hv_nmos w=50u l=0.45u ng=5 as=8.5p ad=8.5p ps=67u pd=67u
+XMR2D C2 R2D C2 VSSA sg13_hv_nmos w=50u l=0.45u ng=5 as=8.5p ad=8.5p ps=67u pd=67u
 
-* estimate: wiring of the switch node and the long gate lines
-CWS IREF_SW VSSA 15f
-CWG1 GC1 VSSA 5f
-CWG2 GC2 VSSA 5f
-CWGD GD VSSA 5f
-CWR1 R1G VSSA 10f
-CWR2 R2G VSSA 10f
 .ends cur_switch

@@ -8,7 +8,4 @@ XC2A C2 VSSA cap_cmim w=46.55u l=46.55u
 XC2B C2 VSSA cap_cmim w=46.55u l=46.55u
 XC2C C2 VSSA cap_cmim w=46.55u l=46.55u
 XC2D C2 VSSA cap_cmim w=46.55u l=46.55u
-* estimate: top-plate straps across the 2 x 4 array
-CW1 C1 VSSA 40f
-CW2 C2 VSSA 40f
 .ends int_caps

@@ -1,4 +1,10 @@
 .subckt ref_mirror IREF IREF_SW IOFS VSET IB_OPA IB_CMP IB_PW VCASC EN_REF BYP PD VDDA VSSA
+Xcore IREF IREF_SW IOFS VSET IB_OPA IB_CMP IB_PW VCASC EN_REF BYP PD VDDA VSSA x x ref_mirror_core
+.ends ref_mirror
+
+* The loop bench opens the follower loop between X, the input drain, and XF,
+* the follower gate.
+.subckt ref_mirror_core IREF IREF_SW IOFS VSET IB_OPA IB_CMP IB_PW VCASC EN_REF BYP PD VDDA VSSA X XF
 
 * CONTROL
 XMPDI1 PDB PD VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -13,8 +19,9 @@ XMENN4 enn PDB VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * BOOST AND FILTER BYPASS: BYP, EN_REF EDGES
 * The gate charge of the I_REF cells changes when EN_REF toggles, far
 * more than XCGF can hold to 0.05 %. Each edge therefore closes the filter
-* bypass and boosts the diode loop for about 150 ns, so the loop restores
-* the gate line before the filter is reconnected.
+* bypass until about 250 ns after the edge pulse, and the loop restores the
+* gate line meanwhile. The boost runs with BYP alone, because its end moves
+* the follower's Vgs, and the gate line with it, for some 200 ns.
 XRED EN_REF end0 VSSA rppd w=0.5u l=500u b=0  ; EN_REF edge detector, about 150 ns
 XCED end0 VSSA cap_cmim w=26u l=26u
 XMED1P endb end0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -41,22 +48,16 @@ XMBS1N1 BSTB BYP VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 XMBS1N2 BSTB edge VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBS2P BST BSTB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBS2N BST BSTB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRBD BST bstd VSSA rppd w=0.5u l=640u b=0  ; TG opens about 50 ns after the boost request ends
-XCBD bstd VSSA cap_cmim w=10u l=10u
+XMBDU bstd BSTB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; hold: charged with BST, then run down
+XRBD bstd bdr VSSA rppd w=0.5u l=640u b=0  ; TG opens about 250 ns after the request ends
+XMBDD bdr BSTB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCBD bstd VSSA cap_cmim w=30u l=30u
 XMBS3P1 pBS3 BST VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBS3P2 bstlb bstd pBS3 VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBS3N1 bstlb BST VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBS3N2 bstlb bstd VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBS4P BSTL bstlb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBS4N BSTL bstlb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRBE BSTL bste VSSA rppd w=0.5u l=640u b=0  ; boost ends about 50 ns after the TG opens
-XCBE bste VSSA cap_cmim w=10u l=10u
-XMBS5P1 pBS5 BSTL VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBS5P2 bstllb bste pBS5 VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBS5N1 bstllb BSTL VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMBS5N2 bstllb bste VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMBS6P BSTLL bstllb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBS6N BSTLL bstllb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * INPUT LEG
 * An NMOS follower from the drain node x drives the gate line G, so the
@@ -66,11 +67,11 @@ XMIN din G sIN VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=1
 XMINC x VCB din VDDA sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; input drain held like the I_OFS and VSET legs
 XMINS x PDB IREF VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMXPU x PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMFOL VDDA x G VSSA sg13_lv_nmos w=80u l=0.5u ng=1 as=27.2p ad=27.2p ps=160.7u pd=160.7u  ; closes the diode loop; wide for a low Vgs
+XMFOL VDDA XF G VSSA sg13_lv_nmos w=80u l=0.5u ng=1 as=27.2p ad=27.2p ps=160.7u pd=160.7u  ; closes the diode loop; wide for a low Vgs
 XRSN G sn VSSA rppd w=0.5u l=480u b=0  ; follower sink, 2 uA
 XMSNS sn PDB VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRSB G sb VSSA rppd w=1u l=90u b=0  ; boost sink, 25 uA while BSTLL
-XMSBS sb BSTLL VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRSB G sb VSSA rppd w=1u l=45u b=0  ; boost sink, 50 uA while BYP
+XMSBS sb BYP VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCX x VSSA cap_cmim w=10u l=10u  ; keeps the pin node the dominant pole
 XMINK IREF PD VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pin clamp in power-down
 XMGPU G PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -78,10 +79,11 @@ XMGPU G PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * GATE FILTER
 * The input cell's noise reaches I_REF multiplied by 36 in power, so
 * I_REF and I_OFS take their gates from GF.
-XRGF G GF VSSA rppd w=0.5u l=1900u b=0  ; 1 Mohm
-XCGF VDDA GF cap_cmim w=58u l=58u  ; 5 pF, 32 kHz with XRGF
-XMGFN G BSTL GF VSSA sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; bypass while boosted
-XMGFP G bstlb GF VDDA sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRGF G GF VSSA rppd w=0.5u l=630u b=0  ; 330 kohm: its drop from the cells' gate leakage stays below 0.3 mV
+XCGF VDDA GF cap_cmim w=100u l=100u  ; 15 pF, 32 kHz with XRGF
+XRGZ G gz VSSA rppd w=0.5u l=6.3u b=0  ; 3.3 kohm: a zero with XCGF while bypassed
+XMGFN gz BSTL GF VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; bypass, small for little charge
+XMGFP gz bstlb GF VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMGFU GF PDB VDDA VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * I_REF
@@ -174,6 +176,8 @@ XCF VSET VSSA cap_cmim w=103u l=103u  ; 16 pF, sets kT/C
 * While BYP is high, 17 unit cells drive R_set/17 and charge XCF through
 * a transmission gate. Their mismatch to the VSET cell sets VSET's error
 * at the first sample, because XRF and XCF then take over at 7.5 us.
+* The gate's leakage at fast_hot flows through XRF once BYP falls, so its
+* NMOS is narrow and its PMOS long.
 XMFTS tfast BYPB VDDA VDDA sg13_lv_pmos w=170u l=0.13u ng=17 as=57.8p ad=57.8p ps=340.7u pd=340.7u  ; top switch; XMSTS matches its drop
 XRF1 tfast sF1 VSSA rppd w=1u l=128u b=0
 XMF1 dfast G sF1 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -212,6 +216,6 @@ XMF17 dfast G sF17 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u 
 XMFC vfast VCB dfast VDDA sg13_lv_pmos w=136u l=0.5u ng=17 as=46.24p ad=46.24p ps=272.7u pd=272.7u  ; 17 fingers of XMSC
 XRFA1 vfast rfa VSSA rppd w=1u l=16u b=0  ; R_set/17 from two of its units
 XRFA2 rfa VSSA VSSA rppd w=1u l=16u b=0
-XMFTN vfast BYP VSET VSSA sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMFTP vfast BYPB VSET VDDA sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-.ends ref_mirror
+XMFTN vfast BYP VSET VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMFTP vfast BYPB VSET VDDA sg13_lv_pmos w=16u l=0.3u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; carries the charge at slow_cold
+.ends ref_mirror_core

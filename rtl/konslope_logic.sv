@@ -4,7 +4,8 @@ module konslope_logic #(
   parameter int WAKE   = 16,   // clocks of VSET filter bypass after PD falls
   parameter int WARMUP = 8,    // clocks of I_REF and comparator before the sample
   parameter int SAMPLE = 4,    // clocks of I_IN into C1
-  parameter int STAGES = 9     // sub-ranging stages after the MSB ramp
+  parameter int STAGES = 9,    // sub-ranging stages after the MSB ramp
+  parameter int UNDER  = 16    // sums up to this are zero input, past the analog offset
 ) (
   input  logic        clk,
   input  logic        cmp,       // comparator pulse; its falling edge is the event
@@ -70,6 +71,7 @@ module konslope_logic #(
   logic               clear;
   logic signed [13:0] acc;
   logic signed [14:0] sum;
+  localparam logic signed [14:0] UNDER_SUM = 15'(UNDER);
 
   konslope_accum accumulator (
     .clk(clk), .rst(pd), .clear(clear), .load(load),
@@ -164,7 +166,7 @@ module konslope_logic #(
           if (sum >= 15'sd1536) begin
             code <= 11'd1535;
             ovr  <= 1'b1;
-          end else if (sum <= 15'sd0) begin
+          end else if (sum <= UNDER_SUM) begin
             code <= 11'd0;
             ovr  <= 1'b1;
           end else begin

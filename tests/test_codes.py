@@ -46,8 +46,8 @@ def write(time, columns):
     return path
 
 
-def run(bench, path):
-    result = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "codes.py"), bench, path],
+def run(bench, *paths):
+    result = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "codes.py"), bench, *paths],
                             capture_output=True, text=True)
     values = {}
     for line in result.stdout.splitlines():
@@ -67,15 +67,40 @@ def straight_line_and_one_bent_code():
     found = [(10e-6 * (k + 1), code, 0, level(p)) for k, (p, code) in
              enumerate(zip([3, 25, 50, 75, 97], [150, 370, 623, 870, 1090]))]
     # the input node sits 1.5 mV off its level behind the bench resistor
-    found += [(60e-6, 0, 1, 0.2015), (70e-6, 1535, 1, 1.1485)]
     status, values = run("convert", write(*waveform(found)))
     line_50 = 150 + (1090 - 150) * 47 / 94
     codes_per_lsb = (1090 - 150) / (0.94 * 1024)
     assert status == 0, status
     assert values["done"] == 5, values
     assert abs(values["worst_dev_lsb"] - abs(623 - line_50) / codes_per_lsb) < 1e-3, values
+
+
+@case
+def over_and_under_range_saturate():
+    # the input node sits 1.5 mV off its level behind the bench resistor
+    found = [(2e-6, 1535, 1, 1.1485), (6e-6, 0, 1, 0.2015)]
+    status, values = run("overrange", write(*waveform(found)))
+    assert status == 0, status
     assert values["code_low"] == 0 and values["ovr_low"] == 1 and values["saturated_low"] == 1, values
     assert values["code_high"] == 1535 and values["saturated_high"] == 1, values
+    assert values["saturated"] == 1, values
+
+
+@case
+def range_codes_without_ovr_do_not_saturate():
+    # both codes at their bounds but OVR low, in both orders
+    for found in ([(2e-6, 1535, 0, 1.1485), (6e-6, 0, 1, 0.2015)],
+                  [(2e-6, 1535, 1, 1.1485), (6e-6, 0, 0, 0.2015)]):
+        status, values = run("overrange", write(*waveform(found)))
+        assert status == 0, status
+        assert values["saturated"] == 0, values
+
+
+@case
+def missing_overrange_level_does_not_saturate():
+    found = [(2e-6, 1535, 1, 1.1485)]
+    status, values = run("overrange", write(*waveform(found)))
+    assert values["code_low"] == -1 and values["saturated_low"] == 0 and values["saturated"] == 0, values
 
 
 @case
@@ -85,7 +110,6 @@ def codes_out_of_order_are_not_done():
              enumerate(zip([3, 25, 50, 75, 97], [150, 640, 623, 870, 1110]))]
     status, values = run("convert", write(*waveform(found)))
     assert values["done"] == 4, values
-    assert values["code_low"] == -1 and values["saturated_low"] == 0, values
 
 
 @case
@@ -113,28 +137,69 @@ def deviation_in_lsb_of_a_steeper_run():
     assert status == 0 and abs(values["mid_dev_lsb"] - 2.272) < 2e-3, values
 
 
-@case
-def wake_time_takes_first_settled_code():
-    # enable at 1 us; first code 8 LSB off, second within 2 LSB of the settled one
-    found = [(5e-6, 600, 0, 0.65), (15e-6, 609, 0, 0.65), (25e-6, 608, 0, 0.65)]
-    status, values = run("wakeup", write(*waveform(found, enables=[1e-6])))
-    assert status == 0 and abs(values["wake_us"] - 14.0) < 0.01, values
+def write_pd(edges, stop):
+    """PD column: high at 0, then toggling at each time in edges."""
+    time = np.arange(0.0, stop, 5e-9)
+    level = np.full(len(time), VDD)
+    for index, t in enumerate(edges):
+        level[time >= t] = 0.0 if index % 2 == 0 else VDD
+    handle, path = tempfile.mkstemp(suffix=".txt")
+    os.close(handle)
+    np.savetxt(path, np.column_stack([time, level]))
+    return path
+
+
+def run_wakeup(found, edges, stop=210e-6):
+    return run("wakeup", write(*waveform(found, stop=stop)), write_pd(edges, stop))
+
+
+# PD falls at 0.1 us, rises at 70.9 us and falls again at 131 us
+EDGES = [0.1e-6, 70.9e-6, 131.0e-6]
 
 
 @case
-def wake_time_worst_of_two_enables():
-    found = [(4.8e-6, 608, 0, 0.65), (14.8e-6, 608, 0, 0.65), (26.6e-6, 609, 0, 0.65)]
-    status, values = run("wakeup", write(*waveform(found, enables=[0.1e-6, 23.0e-6])))
-    assert abs(values["wake1_us"] - 4.7) < 0.01 and abs(values["wake2_us"] - 3.6) < 0.01, values
-    assert values["wake_us"] == values["wake1_us"], values
+def wake_time_takes_first_code_within_two_lsb():
+    # the first 97 % code is 5 LSB off, so the settled one at 68 us is the first within 2 LSB
+    found = [(4.4e-6, 1105, 0, level(97)), (68.5e-6, 1110, 0, level(97)),
+             (135.2e-6, 151, 0, level(3)), (199.5e-6, 150, 0, level(3))]
+    status, values = run_wakeup(found, EDGES)
+    assert status == 0, status
+    assert abs(values["wake_97_us"] - 68.4) < 0.01 and abs(values["wake_03_us"] - 4.2) < 0.01, values
+    assert values["wake_us"] == values["wake_97_us"] and values["pd_dropped"] == 1, values
 
 
 @case
-def wake_time_worst_of_two_enables_other_order():
-    # the second enable's first code is 8 LSB off; its next one settles
-    found = [(4.8e-6, 608, 0, 0.65), (14.8e-6, 608, 0, 0.65), (26.6e-6, 600, 0, 0.65), (33.0e-6, 607, 0, 0.65)]
-    status, values = run("wakeup", write(*waveform(found, enables=[0.1e-6, 23.0e-6])))
-    assert abs(values["wake2_us"] - 10.0) < 0.01 and values["wake_us"] == values["wake2_us"], values
+def wake_time_worst_of_two_levels_both_orders():
+    for first_high, first_low, worst in ((1110, 151, "wake_97_us"), (1109, 148, "wake_03_us")):
+        found = [(4.4e-6 if worst == "wake_97_us" else 4.2e-6, first_high, 0, level(97)), (68.5e-6, 1110, 0, level(97)),
+                 (135.1e-6 if worst == "wake_97_us" else 135.3e-6, first_low, 0, level(3)), (199.5e-6, 150, 0, level(3))]
+        status, values = run_wakeup(found, EDGES)
+        assert values["wake_us"] == values[worst], (worst, values)
+
+
+@case
+def tolerance_follows_the_runs_own_code_step():
+    # a first code 2 codes off: outside 2 LSB at 0.997 codes a LSB, inside at 1.2 codes a LSB
+    for settled_high, inside in ((1110, False), (1305, True)):
+        found = [(4.4e-6, settled_high - 2, 0, level(97)), (68.5e-6, settled_high, 0, level(97)),
+                 (135.2e-6, 150, 0, level(3)), (199.5e-6, 150, 0, level(3))]
+        status, values = run_wakeup(found, EDGES)
+        assert (values["wake_97_us"] < 5) == inside, (settled_high, values)
+
+
+@case
+def strobe_while_powered_down_is_not_dropped():
+    found = [(4.4e-6, 1110, 0, level(97)), (68.5e-6, 1110, 0, level(97)), (72.0e-6, 140, 0, level(3)),
+             (135.2e-6, 150, 0, level(3)), (199.5e-6, 150, 0, level(3))]
+    status, values = run_wakeup(found, EDGES)
+    assert status == 0 and values["strobes_in_pd"] == 1 and values["pd_dropped"] == 0, values
+
+
+@case
+def wakeup_without_its_pd_file_fails():
+    found = [(4.4e-6, 1110, 0, level(97)), (68.5e-6, 1110, 0, level(97))]
+    status, values = run("wakeup", write(*waveform(found)))
+    assert status != 0, (status, values)
 
 
 @case

@@ -34,7 +34,7 @@ struct analog {
 
 int main(int argc, char **argv) {
   Verilated::commandArgs(argc, argv);
-  double ratio_list[] = {0.0, 0.01, 0.05, 0.25, 0.5, 0.7, 0.74, 0.749, 0.76, 0.9};
+  double ratio_list[] = {0.0, 0.0015, 0.0075, 0.01, 0.05, 0.25, 0.5, 0.7, 0.74, 0.749, 0.76, 0.9};
   double delay_ns = argc > 1 ? atof(argv[1]) : 10.0;
   double pulse_ns = argc > 2 ? atof(argv[2]) : 10.0;
   int failures = 0, passes = 0;
@@ -62,17 +62,17 @@ int main(int argc, char **argv) {
     if (valid_seen < 2) { printf("ratio %.3f: no result\n", ratio); ++failures; }
   }
 
-  // in range: offset-free error within 1 LSB, offset within 2 LSB; zero input
-  // and above range: OVR with a saturated code
+  // in range: offset-free error within 1 LSB, offset within 2 LSB; zero input,
+  // a sum of 16 codes or less, and above range: OVR with a saturated code
   double mean = 0;
   int in_range = 0;
   for (auto &r : results)
-    if (r.ratio > 0 && r.ratio < 0.749) { mean += r.code - 2048.0 * r.ratio; ++in_range; }
+    if (2048.0 * r.ratio >= 16.0 && r.ratio < 0.749) { mean += r.code - 2048.0 * r.ratio; ++in_range; }
   mean = in_range ? mean / in_range : 1e9;
   printf("offset %.2f LSB over %d in-range codes\n", mean, in_range);
   for (auto &r : results) {
     bool ok;
-    if (r.ratio == 0.0) ok = r.ovr && r.code == 0;
+    if (2048.0 * r.ratio < 16.0) ok = r.ovr && r.code == 0;
     else if (2048.0 * r.ratio > 1536.5) ok = r.ovr && r.code == 1535;
     else ok = !r.ovr && fabs(r.code - 2048.0 * r.ratio - mean) <= 1.0 && fabs(mean) <= 2.0;
     if (!ok) printf("MISS ratio %.3f code %.0f ovr %d\n", r.ratio, r.code, int(r.ovr));

@@ -1,0 +1,21 @@
+konslopeadc overrange: one input above and one below the code range
+.include whole.inc
+
+* LEVELS
+* PD falls at 100 ns; the first conversion is at VIN = VDDA, where the sum
+* passes the code range at every corner. A rising EN at 5.51 us starts the second, at 0.2 V, where
+* I_IN is zero and the sum ends at or below zero.
+Xclock clk_src 0 clock_burst
+VPD pd_src 0 pwl(0 {vddd} 100n {vddd} 101n 0)
+VEN en_src 0 pwl(0 {vddd} 5.31u {vddd} 5.311u 0 5.51u 0 5.511u {vddd})
+VVIN vin_src 0 pwl(0 {vdd} 5.01u {vdd} 5.011u 0.2)
+
+.options method=gear reltol=1e-4
+.save v(valid) v(ovr) v(vin) v(en) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+.tran 5n 9.3u
+.control
+set num_threads=1
+run
+wrdata codes.txt v(valid) v(ovr) v(vin) v(en) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+.endc
+.end

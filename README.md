@@ -30,35 +30,80 @@ VIN -R_in-+--[S]                           |  pulse_ctl: 10 ns pulse, DIS hold  
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in
-ngspice with the kit's models, from the sign-off run of this revision
-(`signoff run signoff/konslopeadc.toml`) unless another run is named. The
-whole-circuit decks run every analog block at transistor level and the logic
-through d_cosim. Deviations are in LSB of the 0.5 V span, taken with each run's
-own code step. Open rows are listed, with their reasons, in signoff/pending.
+Every figure below is simulated in ngspice with the kit's models, in the
+sign-off run of this revision (`signoff run` on each configuration) unless
+another run is named. The whole-circuit rows run every analog block at
+transistor level, from the schematic, and the logic through d_cosim; the drawn
+core is signed off on its extracted layout in its own configuration. Deviations
+are in LSB of the 0.5 V span, taken with each run's own code step. Open rows
+are listed, with their reasons, in signoff/pending.
 
 | row (limit) | tt | slow_cold | fast_hot | run | status |
 |---|---|---|---|---|---|
-| convert: worst deviation of five levels from the end-point line (<= 2 LSB) | 1.15 | | | convert | met |
-| convert: conversions done in their frame, in order (>= 5) | 5 | | | convert | met |
-| convert: 0.20 V and 1.15 V | 0 with OVR, 1535 with OVR | | | convert | met |
-| DC levels: mid code from the end-point line (<= 2 LSB) | 1.02 | 2.27 | 3.34 | dc_levels | open at slow_cold and fast_hot |
-| DC levels: conversions done (>= 3) | 3 | 3 | 3 | dc_levels | met |
-| input-referred noise, .noise estimate (<= 0.4 LSB rms) | 0.62 | 0.51 | 0.72 | noise | open |
-| wake-up from enable to a settled first code (<= 5 us) | 4.1 | 26.25 | unmet (codes still moving) | wakeup | open at slow_cold and fast_hot |
-| power-down current of VDDA (<= 1 uA; stretch 0.15 uA) | 0.013 | 0.0007 | 0.45 | pdown | met; stretch missed at fast_hot |
-| power at 1.2 V, 27 C, 100 kS/s, logic included (<= 130 uW) | 116.0 uW | | | power | met |
-| V-to-I loop phase margin (>= 45 deg) | 87.7 | 85.4 | 90.1 | vi_loop | met |
-| V-to-I loop gain margin (>= 10 dB) | 19.0 | 18.5 | 19.1 | vi_loop | met |
+| convert: worst deviation of five levels from the end-point line (<= 2 LSB) | 0.61 | | | convert, schematic | met |
+| convert: conversions done in their frame, in order (>= 5) | 5 | | | convert, schematic | met |
+| DC levels: mid code from the end-point line (<= 2 LSB) | 0.00 | 0.92 | 1.13 | dc_levels, schematic | met on the schematic; the extracted core is not yet in the whole circuit |
+| DC levels: conversions done (>= 3) | 3 | 3 | 3 | dc_levels, schematic | met |
+| input-referred noise, .noise estimate (<= 0.4 LSB rms) | 0.90 | 0.71 | 1.07 | noise, schematic | open |
+| wake-up from PD to a first code within 2 LSB of the settled one, at 97 and 3 % (<= 5 us) | 4.25 | 4.19 | missed (8 LSB) | wakeup, schematic | open at fast_hot |
+| power-down current of VDDA (<= 1 uA; stretch 0.15 uA) | 0.011 | 0.0005 | 0.46 | pdown, schematic | met; stretch missed at fast_hot |
+| power at 1.2 V, 27 C, 100 kS/s, logic included (<= 130 uW) | not judged | | | power, schematic | open: the gate-level replay loses a raced comparator event (VDDA alone 94.0 uW) |
+| V-to-I loop phase margin (>= 45 deg) | 87.7 | 85.4 | 90.1 | vi_loop, schematic | met |
+| V-to-I loop gain margin (>= 10 dB) | 19.0 | 18.5 | 19.1 | vi_loop, schematic | met |
+| core alone, mid code from the end-point line (<= 2 LSB) | 0.50 | 0.50 | 1.50 | core_levels, extracted layout | met |
 | SNDR, DNL, missing codes, model agreement | | | | | open: the model is not built |
 | logic bench, reset test, OpenROAD flow | | | | | open: not built |
 
-The five levels at 3, 25, 50, 75 and 97 % of the span converted to 159, 382,
-634, 886 and 1107 at tt, one conversion started by EN every 4.6 us. dc_levels
-gave 159 / 634 / 1107, 254 / 786 / 1313 and 85 / 520 / 949 at tt / slow_cold /
-fast_hot, with the largest integrating-node voltage 0.39 / 0.49 / 0.32 V, within
-the reference current's 0.55 V compliance. The noise row's terms at fast_hot are
-comparator 0.52, I_REF 0.44 and I_IN path 0.24 (of which VSET 0.10) LSB rms.
+Own rows of the project, in the same run:
+
+| row (bound) | tt | slow_cold | fast_hot | run | status |
+|---|---|---|---|---|---|
+| over-range: VIN at VDDA and at 0.2 V give OVR with 1535 and 0 | yes | no value: ngspice stops at the zero-input crossing | yes | overrange, schematic | open at slow_cold |
+| PD raised mid-conversion drops it (no VALID while PD is high) | yes | yes | yes | wakeup, schematic | met |
+| mirror loop phase margin, normal / boosted (>= 45 deg) | 53.3 / 78.7 | 47.9 / 72.5 | 55.6 / 82.4 | mirror_loop, schematic | met |
+| mirror start-up, PD to I_REF within 0.05 % (<= 1400 ns) | 1174 | 1150 | 1159 | mirror_loop, schematic | met |
+| VSET at the first sample (<= 0.5 mV) | 0.15 | 0.45 | 2.46 | mirror_match, schematic | open at fast_hot and with mismatch |
+| mismatch spreads, eight samples at tt | see Blocks | | | cmp_match, core_match, mirror_match | injection difference open |
+
+The five levels at 3, 25, 50, 75 and 97 % of the span converted to 167, 388,
+640, 891 and 1113 at tt, one conversion started by EN every 4.6 us. dc_levels,
+which converts with VSET settled (it waits 60 us with the clock stopped after
+PD), gave 167 / 640 / 1113, 263 / 790 / 1315 and 87 / 515 / 941 at tt /
+slow_cold / fast_hot, with the largest integrating-node voltage 0.40 / 0.49 /
+0.33 V, within the reference current's 0.55 V compliance. VSET at its three
+samples sat 75 / 24 to 33 / 10 to 15 uV from its value at the end of the run,
+and C1 rose 99.9 to 100.6 / 111.4 to 112.2 / 90.7 to 91.6 mV over the last 45
+ns of each epsilon clock (I_REF x 45 ns / C1). wakeup's first codes after PD
+were 1113 and 167 at tt, 1314 and 262 at slow_cold, and 948 and 95 at fast_hot,
+against settled 1113 / 167, 1315 / 263 and 941 / 87. The noise row's terms at
+fast_hot are comparator 0.99, I_REF 0.36 and I_IN path 0.23 (of which VSET
+0.10) LSB rms; the comparator term now counts every stage.
+
+### The drawn core
+
+The core (cur_switch, the two integrating capacitors, comparator and
+pulse_ctl) is drawn by layout/core.py from the kit's PCells: each block is a row
+of NMOS, passives and thick-oxide devices, a channel of Metal3 tracks, then a
+row of PMOS. C1 and C2 are four cap_cmim units each in ABBA / BAAB, joined in
+TopMetal1 with grounded lines between facing plates. The comparator's input
+pair is four plus four units in ABBAABBA, and every comparator stage node, C1
+and C2 run between grounded tracks. Ports are labelled on Metal4.
+
+| drawn core (signoff/core.toml) | figure |
+|---|---|
+| DRC (kit KLayout deck), LVS (Magic, netgen), extraction | pass, pass, capacitance |
+| area | 133,180 um2 (463 x 288 um) |
+| wiring on C1 / C2, their difference | 248.4 / 245.3 fF, 3.0 fF (0.023 % of 13 pF) |
+| C1 to C2 coupling | 5.6 fF |
+| CMP / DOUT / DIS wiring | 115 / 62 / 49 fF |
+| planted layout fault (one C2 unit's TopMetal1 tab left out) | caught by LVS |
+
+Area and capacitances come from the extracted netlist of the core
+(`signoff extract signoff/core.toml adc_core`); the whole-circuit rows still run
+the core's schematic, whose wire estimates had to leave it for LVS (open in
+signoff/pending).
+
+![drawn core](doc/core.png)
 
 ### Power
 
@@ -101,36 +146,47 @@ get no delay in it, as a built clock tree aligns gated and ungated clocks.
 ### Blocks
 
 Block decks at each corner, schematic, run with `signoff sim
-signoff/konslopeadc.toml DECK --corner CORNER` on this revision (the sign-off
-run does not run them, as no row of the specification reads them).
+signoff/konslopeadc.toml DECK --corner CORNER` on this revision. The sign-off
+run runs mirror_loop, mirror_match, cmp_match and core_match, which own rows
+read; the other block decks are run apart.
 
 | block figure (deck) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| I_REF, uA (ref_mirror) | 30.53 | 30.55 | 30.50 |
-| I_REF change for a drain of 0 to 0.55 V, % (ref_mirror) | 0.071 | 0.228 | 0.072 |
+| I_REF, uA (ref_mirror) | 30.54 | 30.56 | 30.55 |
+| I_REF change for a drain of 0 to 0.55 V, % (ref_mirror) | 0.071 | 0.228 | 0.071 |
 | I_OFS change for node S at 0.6 to 0.8 V, % (ref_mirror) | 0.50 | 3.59 | 0.12 |
-| VSET, V; its noise, uV rms (ref_mirror) | 0.716; 73.9 | 0.637; 64.2 | 0.787; 78.0 |
-| VSET from its final value 1.2 us after PD falls, mV (ref_mirror) | 1.23 | 2.34 | 6.44 |
-| I_REF within 0.05 % after EN_REF rises, ns (ref_mirror) | 297 | 618 | 2216 |
-| I_IN over VIN 0.40 to 0.90 V, uA; INL, LSB (vi_dc) | 1.68 to 16.58; 0.06 | 3.03 to 19.69; 0.04 | 0.56 to 14.00; 0.11 |
+| VSET, V; its noise, uV rms (ref_mirror) | 0.716; 73.9 | 0.637; 64.2 | 0.795; 78.0 |
+| VSET at the first sample against its settled value, mV (mirror_match) | 0.15 | 0.45 | -2.46 |
+| I_REF within 0.05 % after EN_REF rises, ns (ref_mirror) | 313 | 296 | 465 |
+| mirror loop phase margin, normal / boosted, deg (mirror_loop) | 53.3 / 78.7 | 47.9 / 72.5 | 55.6 / 82.4 |
+| mirror loop gain margin, normal / boosted, dB (mirror_loop) | 21.7 / 22.0 | 17.7 / 17.6 | 23.1 / 25.3 |
+| PD falling to I_REF within 0.05 %, ns (mirror_loop) | 1174 | 1150 | 1159 |
+| I_IN over VIN 0.40 to 0.90 V, uA; INL, LSB (vi_dc) | 1.68 to 16.58; 0.06 | 3.03 to 19.68; 0.04 | 0.56 to 13.99; 0.11 |
 | I_IN change for a drain of 0 to 0.47 V, ppm (vi_dc) | 41 | 41 | 134 |
-| comparator delay, ns; delay change over level, ps (comparator) | 6.48; 40 | 7.81; 48 | 5.19; 201 |
-| comparator run-in, ps; current on, uA (comparator) | -17.6; 84.2 | -35.7; 64.2 | 7.2; 98.7 |
-| CMP pulse, ns; charge a pulse, pC (comparator, with pulse_ctl) | 9.59; 1.05 | 9.57; 0.63 | 10.45; 1.55 |
-| comparator noise per comparison, uV rms; preamplifier pole, ns (cmp_noise) | 57.7; 4.41 | 54.9; 3.61 | 58.0; 5.29 |
-| reset residue, uV; reset injection, mV (cur_switch) | 0.24; -1.76 | 0.19; -1.64 | 0.04; -1.90 |
-| held-node leakage, nA; switch-gate skew, ps (cur_switch) | 0.72; 23 | 0.003; 48 | 38.7; 23 |
+| comparator delay, ns; delay plus pulse, ns (comparator) | 9.03; 18.61 | 9.10; 18.68 | 9.28; 19.72 |
+| delay change over level 0.02 to 0.47 V, ps; run-in, ps (comparator) | 9.7; 1.4 | 42.1; 1.4 | 31.0; 1.5 |
+| comparator current on, uA; CMP pulse, ns (comparator) | 75.7; 9.58 | 60.2; 9.58 | 89.1; 10.44 |
+| pulse_ctl charge a pulse, pC (comparator) | 0.84 | 0.62 | 1.44 |
+| noise a comparison, uV rms: total (preamplifier, second stage, gain/latch) (cmp_noise) | 111.6 (60.6, 73.4, 58.2) | 109.7 (57.4, 72.3, 59.3) | 110.1 (61.6, 72.4, 55.6) |
+| reset residue, uV; reset injection, mV (cur_switch) | 0.58; 0.21 | 21.0; 0.15 | 0.75; 0.26 |
+| held-node leakage, nA; switch-gate skew, ps (cur_switch) | 0.010; 27.6 | 0; 57.2 | 1.06; 23.4 |
+
+Mismatch, eight fixed-seed samples at tt in the sign-off run (spread as
+printed by signoff): comparator offset 0.378 mV and SEL delay difference 337
+ps (cmp_match), C1 to C2 ratio 0.017 % and reset injection difference 37.6 uV
+(core_match), I_OFS to I_REF ratio 0.17 % (mirror_match, sigma over mean),
+VSET at the first sample 0.05 to 2.35 mV (mirror_match).
 
 ### Run time
 
-One core each, in the clean-clone `.ci/run` of this revision on 8 cores:
-convert 34.0 minutes, dc_levels 16.7 / 17.0 / 16.5 and wakeup 16.4 / 16.9 /
-16.5 at tt / slow_cold / fast_hot, power 13.3, pdown 0.6 a corner, noise 0.2 a
-corner and vi_loop 3 s a corner; the planted fault's three vi_loop runs took
-6 s. The whole `.ci/run` took 37.5 minutes and 151 CPU minutes, against the 120
-CPU minutes and 30 minutes that CI aims at (open in signoff/pending). The same
-sign-off run with five block decks beside it took 180 CPU minutes. Each
-whole-circuit conversion costs 5 to 6 CPU minutes.
+From the sign-off run of this revision on 8 cores, one core a run (minutes):
+convert 22.7, dc_levels 14.2 a corner, wakeup 19.2 to 20.6 a corner, overrange
+5.3 to 9.2 a corner, power 12.8, core_levels 12 to 14 a corner on the extracted
+core, and under a minute for each block deck and mismatch sample. That is about
+215 CPU minutes in all, against the 120 that CI aims at (open in
+signoff/pending), or about 110 minutes on a 2-core machine. The decks that wait
+for VSET to settle stop the clock meanwhile, which leaves ngspice no
+breakpoints: a 60 us wait then costs about 1,200 time points instead of 43,000.
 
 ## Using it
 
@@ -141,10 +197,12 @@ Two commands set everything up on a fresh machine of this kind and run it:
     make test    # unit tests of the logic and scripts, then signoff run, whole,
                  # on each configuration (signoff/core.toml, signoff/konslopeadc.toml)
 
-`make demo` takes about 17 CPU minutes. The project needs these tools, which
+`make demo` takes about 15 CPU minutes. The project needs these tools, which
 the machine provides: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys
-(read_slang), Python 3 with numpy, the IHP SG13G2 kit under $PDK_ROOT, and
-signoff, the sign-off command. The last line of a signoff run is its verdict,
+(read_slang), Python 3 with numpy and the klayout module, the IHP SG13G2 kit
+under $PDK_ROOT, and signoff, the sign-off command. `make layout` draws the core
+into build/layout/adc_core.gds; `make crossings` and `make dc-mismatch` make the
+records of doc/records.md, outside CI. The last line of a signoff run is its verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
 the list of open items, signoff/pending, which CI prints.
 
@@ -176,7 +234,8 @@ capacitor until they meet, resets the first and ramps it to the second, counting
 the edges. The capacitors alternate stage to stage and the stages alternate
 negative and positive index. The code is the exact signed sum of the counts,
 accumulated stage by stage, so any count from 1 to 5 edges decodes. The MSB ramp
-runs to its fifth edge, and OVR is set when the sum reaches 1536 or falls to 0.
+runs to its fifth edge, and OVR is set when the sum reaches 1536 or stays at 16
+or below, which is a zero input past the conversion's offset of a few codes.
 A conversion that stalls is dropped with OVR at the fifth MSB edge or the eighth
 edge of a stage, within its frame, and the next frame starts clean.
 
@@ -189,5 +248,6 @@ edge of a stage, within its frame, and the next frame starts clean.
 | benches/ | ngspice decks, one per row of the specification, block decks, and the power bench's scripts |
 | signoff/ | the sign-off configurations (whole circuit, core), the locked limits and the open items |
 | tests/ | logic tests (Verilator), script tests with their inputs in tests/cases/, and the planted faults |
-| tools/ | synthesis script of the logic in kit cells |
-| doc/ | design review table (design_review.rst) and design failures |
+| layout/ | the drawn core (core.py) and the script that draws doc/core.png |
+| tools/ | synthesis script of the logic in kit cells; configurations of the records outside CI |
+| doc/ | design review table (design_review.rst), design failures, records outside CI, the core's picture |

@@ -67,6 +67,48 @@ Icarus).
   only. Fix: the shared bench include reads ip/adc_top.spice, which reads
   ip/adc_core.spice.
 
+- **Looser step control moved a code by 46 (CPU attempt, V10).** To cut the
+  cost of a conversion (about 28,000 time points for 7 us, 87 % of the time in
+  device evaluation) the first conversion at 3 % was run at tt with other step
+  settings. xtrtol = 3 (XSPICE otherwise sets trtol to 1) gave code 159 with
+  25 % fewer points, as did reltol = 2e-4 with 16 % fewer. Both together, and
+  xtrtol = 5 alone, gave 113 and 198: the sample on C1 and VSET were the same to
+  1 uV, but the first comparator event came 5 ns early or late. We keep
+  reltol = 1e-4 and the default step control. The maximum step (the tran
+  step) does not move the code: 50 ns in place of 5 ns gave 159 again with the
+  same number of points, so decks that wait with the clock stopped use 50 ns.
+
+- **Zero input read as an in-range code (overrange deck).** With VIN at 0.2 V
+  I_IN is zero, but the conversion's offset left a sum of 1 at slow_cold, and of
+  5 at tt and fast_hot once the thick-oxide reset switches were in, which the
+  logic took as codes without OVR. Fix: sums up to 16 codes read as zero input
+  (code 0 with OVR); the span's lowest code is about 87 at fast_hot. The
+  sequence test has cases at 3 and 15 codes.
+- **ngspice stops at slow_cold on a zero input (overrange deck).** With I_IN
+  zero, C1 holds only the epsilon clock's charge, so the MSB ramp meets it
+  exactly one clock into the ramp, on a clock edge, by construction. At
+  slow_cold with the thick-oxide reset switches the step then collapses
+  ('timestep too small' at 6.258 us, 58 ns into the ramp); more transient
+  iterations (itl4 = 40) did not help. The same input converted to 0 with OVR
+  with the earlier reset switches. Not fixed: open in signoff/pending.
+- **The gate-level logic loses a comparator event that falls just before a
+  clock edge (power bench, tt, with the redesigned comparator).** In both
+  frames a CMP pulse ended 0.42 ns before a rising CLK edge. The RTL takes the
+  event in the same edge through new_event = ev_tog ^ ev_seen, which several
+  clock-domain registers (state, second, edges, clk_tog) read at once. In the
+  kit-cell netlist, replayed in Icarus with the measured cell delays, ev_tog
+  reaches those registers around the edge, they disagree, the stage then waits
+  for an event already taken, and the conversion ends on the stage's seventh
+  edge with OVR and 1535. The transistor run, whose logic is the RTL through
+  d_cosim, gave 640 in both frames. With about 20 events a conversion and a
+  window near 0.5 ns in 50 ns, a chip would hit this in a good share of its
+  conversions, so it is a fault of the logic, not of the bench. Not fixed yet:
+  one register must decide each race and the others must follow it, which
+  moves the recognition of an event and needs the sequence test, the logic
+  bench and the flow's timing of the CMP domain (open in signoff/pending). The
+  power row cannot be judged until then, because the bench requires the
+  gate-level run to give the transistor run's codes.
+
 ## ref_mirror
 
 - A cascode replica in the input leg, with VCASC taken from the gate line, had a
@@ -87,6 +129,88 @@ Icarus).
   that collapsed at slow_cold. Fix: identical cells, a top switch matched by one
   on the VSET cell, and the cascode at the same current density.
 - Two instances had the same name. Fix: renamed.
+- **VSET at the first sample, review case V1 (mirror_match deck, tt /
+  slow_cold / fast_hot, VSET 1.2 us after PD against its settled value).** The
+  first cut was 1.23 / 2.34 / 6.44 mV against 0.5. At fast_hot the
+  fast-charge switch leaked 18.7 nA through R_F once BYP fell, and the boosted
+  gate line sits 1.26 mV below its normal level, which the fast leg passes on
+  to VSET about 3.2 times. Gate tunnelling of the nine filtered cells (about
+  0.65 nA) across the 1 Mohm gate filter also made I_REF drift 0.24 % after
+  each bypass. Attempts, each run at the three corners:
+  1. Boost for the first 0.2 us only, the fast cells on a switched gate line of
+     their own, and a 10 uA VSET leg into 2.2 pF with a 4 Mohm R_F bypassed
+     until BYP fell: -2.74 / +7.59 / -9.29 mV. The end of the boost moves the
+     gate line by about 2 ns V, and the fast leg follows it.
+  2. The same with BYP and EN_REF at 1.0 us: -4.22 / +0.41 / -13.98 mV.
+  3. Gate filter 330 kohm and 15 pF with 3.3 kohm in series with its bypass,
+     the boost at 50 uA while BYP only, no boost at EN_REF edges: 0.36 / 1.09 /
+     5.35 mV; eight mismatch samples at tt 0.22 to 2.59 mV.
+  4. Attempt 3 with a smaller fast-charge switch (kept): 0.15 / 0.45 / -2.46
+     mV; eight samples at tt 0.05 to 2.35 mV, sigma 0.74 mV.
+  5. A start-up pull-down on the gate line in place of the boost (+5.3 uA):
+     best -0.30 / +1.57 / -1.50 mV; the gate line undershoots 0.3 to 0.6 V at
+     start-up and overcharges the filter through the fast leg.
+  6. A cascode on the IREF pin and the fast leg ended on a timer: 0.36 / 4.14 /
+     2.09 mV.
+  7. Two stacked NMOS in the fast-charge switch: the settled VSET no longer
+     moves with the leakage (0.35 mV against 9.3 mV with one NMOS), but the
+     first sample is -0.45 / -0.53 / -4.28 mV. The fast leg itself has not
+     settled by the end of BYP (its time constant with the 16 pF filter is
+     0.15 us, the 0.8 us of BYP about five of them after the gate line's
+     start-up).
+  8. Attempt 7 with the filter at 8 pF behind twice the resistance (same
+     pole): 2.13 / 1.36 / 4.71 mV. The fast leg now settles, and what is left is
+     its offset from the boosted gate line.
+  9. Attempt 8 with the boost ended by a 400 ns timer inside BYP: 4.04 / 8.85 /
+     -9.17 mV; the end of the boost kicks the gate line past the end of BYP.
+  10. Attempt 8 with a 12 uA boost: the gate line does not start in time (115 /
+     11 / 145 mV).
+  11. Attempt 4 with an NMOS cascode on the IREF pin (gate at 0.6 VDDA from a
+     divider, +1.2 uA): -0.49 / 0.25 / -3.90 mV.
+  12. Attempts 7, 8 and 11 together: 1.57 / 1.29 / 3.34 mV. An operating point
+     with BYP held high shows the fast leg within 0.1 mV of the VSET cell
+     without the boost, and 2.1 mV high with it: the boost lowers the gate line
+     by 0.66 mV at fast_hot, because the follower's Vgs rises 122 mV and the
+     cascoded input cell's gain (about 45 dB) leaves that much on its gate.
+  13. Attempt 12 with the input cascode at L = 2 um for more gain: 2.35 /
+     0.93 / 4.72 mV, and the input leg loses headroom at slow_cold (VSET
+     settles at 0.684 V in place of 0.633 V).
+  Attempt 4 stands, with fast_hot and the mismatch spread open in
+  signoff/pending. The mismatch spread is that of the fast leg's 17 cells
+  against the single VSET cell, so a fix needs a last phase in which the VSET
+  leg alone settles the filter with R_F bypassed while the gate line is quiet.
+
+## cur_switch and int_caps
+
+- **Held-node leakage, review case V7 (cur_switch deck).** The 30u/0.13u lv
+  reset switch leaked 39.4 nA at fast_hot with 0.42 V across it, and the I_IN
+  switch (1u/0.3u) 5.3 nA more; the steering PMOS and the comparator gates were
+  near 0.03 and 0.01 nA. Stacking or lengthening did not help: the lv NMOS
+  leaks more per um at longer channels here (13 nA per 10 um at 0.13 um, 104 nA
+  at 0.5 um), and an lv stack of equal on-resistance still leaked 27 nA. Fix:
+  thick-oxide reset switches (sg13_hv_nmos, 100u/0.45u) with half-size
+  dummies, driven one inverter later, that take back the injected charge, and
+  the I_IN switches at 0.13 um: 0.010 / 0 / 1.06 nA at tt / slow_cold /
+  fast_hot.
+- **Reset injection difference between C1 and C2 (core_match, eight mismatch
+  samples at tt), against 20 uV sigma.** The thick-oxide switches' threshold
+  mismatch sets it (one sample went from -45 to -1.5 uV with their mismatch
+  off). Attempts: half-size dummies 37.6 uV (kept, for the lowest injection),
+  no dummies 27.2 uV, quarter-size dummies 31.4 uV; the lv switch gave 25.5
+  uV. The difference is a constant level difference at every comparison, which
+  the alternation cancels like the comparator's offset, so the 20 uV bound set
+  before the run is under review; it stays open in signoff/pending.
+
+## Drawn core
+
+- **The whole circuit gave codes -1, 166, 638, 888, -1 (done 3) with the first
+  extraction of the core (convert, tt).** The second comparator stage's
+  outputs ran beside the first stage's, 26 to 32 fF between them. Fix:
+  grounded tracks beside every comparator stage node, C1 and C2, and equal
+  track lengths for paired nets; the same run then gave 167, 387, 638, 888,
+  1109 (0.544 LSB).
+- **C1 to C2 coupling was 16.7 fF** through facing plates. Fix: grounded
+  TopMetal1 lines between facing C1 and C2 plates; 5.6 fF now.
 
 ## vi_conv
 
@@ -129,3 +253,29 @@ Icarus).
   Fix: the precharge starts 10 ns before the swap through 10 ohm.
 - Bench: run-in jittered by 10 ps where time steps fell on the 60 ps CMP edge.
   Fix: differences are taken on a smoothed probe copy of CMP.
+- **Noise per comparison, review case V5 (cmp_noise).** With the gain/latch
+  stage in the estimate (noise at its diode pair over the gain to it), the first
+  cut gave 248.6 / 235.5 / 247.6 uV rms at tt / slow_cold / fast_hot, not the
+  57.7 uV of the preamplifier alone: the gain/latch stage has a gain of about
+  1.1 into small, wideband diode nodes. Attempts against the 25 uV budget:
+  1. More preamplifier gain and 96 fF on the diodes: 78 uV, but run-in -296 ps
+     and a delay change over level of 696 / 2809 ps (tt / fast_hot).
+  2. 96 fF on the diodes alone: 111 uV, run-in -72 / -99 ps, delay change 89 /
+     258 ps.
+  3. A second PMOS stage with 67 fF pole capacitors: 59 uV, but 11.9 ns delay
+     and 101 / 120 uA.
+  4. The second stage with 10u pole capacitors: 84 / 81 uV, but run-in +91 ps
+     at fast_hot and a delay change of 64.7 ps at slow_cold.
+  The kept design has the second stage with 140u rppd loads and no pole
+  capacitors, 0.5 uA bleeds into the gain/latch diodes (without them run-in was
+  -128.6 ps and the delay change 347.4 ps at slow_cold): 111.6 / 109.7 / 110.1
+  uV, with every timing figure met. The first three attempts were measured
+  before the bleeds and at the default tolerance. Run-in bounds the
+  preamplifier pole near 5 ns because the input pair is linear over only about
+  70 mV, and headroom at 0.02 V bounds each stage's gain near 3, so 25 uV would
+  need about three times the current. The noise row (0.4 LSB) cannot close on
+  this comparator; it stays open.
+- Bench: at the default tolerance the comparator deck's run-in and level
+  figures moved by tens of ps from event to event. Fix: reltol = 1e-4 in the
+  deck; the first cut then gives run-in 1.9 / -0.6 / 8.5 ps, so the open run-in
+  of design-review case R1 was mostly the simulator's.

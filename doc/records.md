@@ -1,0 +1,61 @@
+# Records outside CI
+
+These runs are too long for CI or sit outside the sign-off corners. Each is a
+make target, and its figures come from the schematic.
+
+## Crossed corners
+
+`make crossings` runs each block's shortest deck where process, supply and
+temperature cross, with the passives (res, cap) at either extreme and the HBT
+at the other. The sign-off corners stay as locked. Corner names give process,
+temperature and supply, then the passives (bcs or wcs).
+
+Run on the revision of this note, schematic, one ngspice thread a run.
+
+| figure (deck) | ss cold 1.08 V bcs | ss cold 1.08 V wcs | ff hot 1.08 V bcs | ff hot 1.08 V wcs | ss hot 1.32 V bcs | ss hot 1.32 V wcs | ff cold 1.32 V bcs | ff cold 1.32 V wcs |
+|---|---|---|---|---|---|---|---|---|
+| V-to-I phase margin, deg (vi_loop) | 85.4 | 93.1 | 82.3 | 91.3 | 80.9 | 88.5 | 87.5 | 95.2 |
+| V-to-I gain margin, dB (vi_loop) | 18.5 | 15.9 | 20.2 | 22.7 | 19.5 | 19.9 | 17.4 | 14.3 |
+| V-to-I lowest gate voltage, V (vi_loop) | 0.142 | 0.297 | 0.320 | 0.483 | 0.222 | 0.385 | 0.235 | 0.390 |
+| mirror loop phase margin, normal / boosted, deg (mirror_loop) | 47.9 / 72.5 | 48.2 / 69.7 | 48.5 / 77.5 | 48.2 / 75.8 | 53.7 / 81.1 | 55.3 / 80.3 | 60.8 / 83.5 | 60.3 / 83.2 |
+| mirror loop gain margin, normal / boosted, dB (mirror_loop) | 17.7 / 17.6 | 14.4 / 15.3 | 21.6 / 21.4 | 22.1 / 21.4 | 21.0 / 24.6 | 23.1 / 23.5 | 20.7 / 25.3 | 22.1 / 25.8 |
+| PD falling to I_REF within 0.05 %, ns (mirror_loop; 1400) | 1150 | **7403** | **7104** | 1238 | 1146 | **2637** | 1082 | 1157 |
+| VSET 1.2 us after PD falls, mV (ref_mirror; 0.5) | 0.45 | **33.1** | **2.34** | **2.57** | **0.83** | **-2.48** | **1.88** | **-2.79** |
+| I_REF change for a drain of 0 to 0.55 V, % (ref_mirror; 0.05) | **0.228** | **1.116** | **0.255** | **0.348** | 0.045 | 0.042 | **0.052** | 0.044 |
+| I_OFS change for node S at 0.6 to 0.8 V, % (ref_mirror; 0.05) | **3.59** | **5.81** | **7.27** | **11.09** | **0.083** | **0.106** | 0.036 | 0.037 |
+| I_REF within 0.05 % after EN_REF, ns (ref_mirror; 600) | 296 | 571 | 386 | 544 | 292 | 330 | 240 | 315 |
+| comparator delay, ns (comparator) | 9.10 | 10.67 | 8.19 | 9.90 | 8.41 | 10.12 | 7.32 | 8.96 |
+| CMP pulse, ns (comparator; 8 to 12) | 9.58 | **12.21** | 8.46 | 11.06 | 8.45 | 10.98 | **7.49** | 9.93 |
+| comparator run-in, ps (comparator; 10) | 1.4 | 4.4 | 2.8 | 2.8 | 1.9 | 0.8 | 2.3 | -0.4 |
+| delay change over level, ps (comparator; 50) | 42.1 | 43.4 | 22.5 | 24.7 | 22.4 | 7.7 | 14.1 | 18.2 |
+| comparator current on, uA (comparator; 90) | 60.2 | 60.1 | 79.5 | 79.3 | 77.0 | 76.9 | 86.5 | 86.2 |
+| VDDA in power-down, nA (ref_mirror alone) | 0.14 | 0.14 | 76.8 | 76.8 | 6.0 | 6.0 | 3.4 | 3.4 |
+
+Figures in bold miss the block budget named in the first column.
+
+What failed:
+
+- The reference mirror starts slowly at low supply where the process and the
+  passives pull the same way against it: 7.4 us at ss, -40 C, 1.08 V with wcs
+  passives and 7.1 us at ff, 85 C, 1.08 V with bcs passives, against the 1.4
+  us of the first epsilon clock. VSET is then 33 mV off at the first sample at
+  the first of them. A wake-up there would miss its first code.
+- I_OFS loses its flatness at 1.08 V with every passive corner (3.6 to 11 %),
+  as at the slow_cold sign-off corner, and I_REF's at ss, -40 C, 1.08 V with
+  wcs passives (1.1 %).
+- VSET at the first sample misses 0.5 mV at most crossings, as at fast_hot.
+- The CMP pulse leaves its 8 to 12 ns window at two crossings (12.21 ns and
+  7.49 ns); delay plus pulse stays at most 22.9 ns, within the 25 ns that the
+  decode takes.
+
+These stand as open items in signoff/pending. The V-to-I loop, the mirror
+loop's margins and the comparator's timing hold at every crossing.
+
+## DC levels with mismatch
+
+`make dc-mismatch` converts the three DC levels at tt with four fixed-seed
+mismatch samples of the whole circuit (about 15 CPU minutes a sample). It was
+not run on this revision: the machine's cores went to the sign-off run. The
+block decks' mismatch rows (comparator offset and delay difference, C1 to C2
+ratio, reset injection difference, I_OFS to I_REF ratio, VSET at the first
+sample) run in CI with eight samples at tt.
