@@ -111,8 +111,8 @@ far. Open rows are listed in signoff/pending.
      - EN raised with PD already low waited for a frame: 13 us
      - major
      - a rising EN restarts the frame
-     - sequence test (late enable: 3.2 to 3.6 us); wakeup deck, second enable
-     - sequence test passes; wakeup's second enable, mid-frame with PD low: 3.27 us at tt
+     - sequence test (late enable: 3.2 to 3.6 us); wakeup deck, EN raised with PD low after a 60 us wait
+     - sequence test passes; in wakeup the code at 97 % came 3.49 us after EN rose at tt
    * - V1
      - VSET 1.2 / 2.3 / 6.4 mV off at the first sample; the 16 pF filter settles through 474 kohm (7.6 us), and its noise needs tau I_set >= (1 + 2 VSET / V_deg) VSET kT / sigma^2
      - major
@@ -160,7 +160,7 @@ far. Open rows are listed in signoff/pending.
      - major
      - mirror_loop deck: loop broken by double injection between the input drain and the follower gate, normal and boosted; start-up from PD
      - mirror_loop at every corner (own rows)
-     - phase margin 53.3 / 47.9 / 55.6 deg normal and 78.7 / 72.5 / 82.4 boosted, gain margin at least 17.6 dB, I_REF within 0.05 % 1174 / 1150 / 1160 ns after PD falls: met; at two crossed corners the start-up takes 7.1 and 7.4 us (doc/records.md)
+     - phase margin 53.3 / 47.9 / 55.6 deg normal and 78.7 / 72.5 / 82.4 boosted, gain margin at least 17.6 dB, I_REF within 0.05 % 1174 / 1150 / 1159 ns after PD falls: met; at two crossed corners the start-up takes 7.1 and 7.4 us (doc/records.md)
    * - V9
      - the logic as kit cells ran 1.6 us in 14.2 CPU minutes and stopped on 'timestep too small', so a frame does not fit in CI
      - major
@@ -172,7 +172,7 @@ far. Open rows are listed in signoff/pending.
      - major
      - convert starts each conversion by a rising EN; the over-range levels moved to a deck of their own; decks that wait for VSET stop the clock (no breakpoints) with a 50 ns maximum step
      - the sign-off run of this revision
-     - mirror_match 0.15 / 0.45 / -2.46 mV, eight samples at tt 0.05 to 2.35 mV (sigma 0.74 mV), against 0.5: open; wakeup met at tt and slow_cold (4.25, 4.19 us), missed at fast_hot (8 LSB)0
+     - clean-clone .ci/run of commit 0bdc988: 46.7 minutes and 246 CPU minutes on 8 cores (convert 29.1, dc_levels about 17 a corner, wakeup about 25 a corner, overrange 8 to 13 a corner, power 14.9, core_levels 12 to 13 a corner on the extracted core): open (cpu_time)
    * - V11
      - the review table was docs/review.md; block files opened with headers of figures
      - minor

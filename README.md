@@ -31,8 +31,8 @@ VIN -R_in-+--[S]                           |  pulse_ctl: 10 ns pulse, DIS hold  
 ## Results
 
 Every figure below is simulated in ngspice with the kit's models, in the
-sign-off run of this revision (`signoff run` on each configuration) unless
-another run is named. The whole-circuit rows run every analog block at
+clean-clone `.ci/run` of commit 0bdc988 (`signoff run` on each configuration)
+unless another run is named. The whole-circuit rows run every analog block at
 transistor level, from the schematic, and the logic through d_cosim; the drawn
 core is signed off on its extracted layout in its own configuration. Deviations
 are in LSB of the 0.5 V span, taken with each run's own code step. Open rows
@@ -107,6 +107,12 @@ signoff/pending).
 
 ### Power
 
+In this revision the power row is not judged: the gate-level replay (below)
+gave 1535 with OVR where the transistor run gave 640, because a comparator
+event that ends 0.42 ns before a clock edge is read by several clock-domain
+registers at once, which disagree in the kit-cell netlist (a fault of the
+logic, open in signoff/pending). The same run gave VDDA 94.0 uW at tt.
+
 The power bench runs the whole circuit for two frames at 100 kS/s (0.9 to 20.9
 us after PD falls, mid-span input) and takes the VDDA current from that
 transient. The logic is the Yosys netlist of the same RTL in the kit's cells,
@@ -125,7 +131,7 @@ and its share is made from transistors without a 440-cell transient:
 - the charge that the logic's outputs send into the analog blocks is measured
   in the transient, and the CLK pin's load is counted as the logic's as well.
 
-| share at tt (power bench) | uW |
+| share at tt (power bench, sign-off run of revision 292fd4b, before this revision's comparator and current switch) | uW |
 |---|---|
 | VDDA, analog blocks | 96.76 |
 | logic: clock edges of registers and clock gates | 9.92 |
@@ -179,14 +185,16 @@ VSET at the first sample 0.05 to 2.35 mV (mirror_match).
 
 ### Run time
 
-From the sign-off run of this revision on 8 cores, one core a run (minutes):
-convert 22.7, dc_levels 14.2 a corner, wakeup 19.2 to 20.6 a corner, overrange
-5.3 to 9.2 a corner, power 12.8, core_levels 12 to 14 a corner on the extracted
-core, and under a minute for each block deck and mismatch sample. That is about
-215 CPU minutes in all, against the 120 that CI aims at (open in
-signoff/pending), or about 110 minutes on a 2-core machine. The decks that wait
-for VSET to settle stop the clock meanwhile, which leaves ngspice no
-breakpoints: a 60 us wait then costs about 1,200 time points instead of 43,000.
+One core a run, in the clean-clone `.ci/run` of commit 0bdc988 on 8 cores
+(minutes): convert 29.1, dc_levels 16.3 to 17.1 a corner, wakeup 25.2 to 25.8 a
+corner, overrange 7.7 to 12.6 a corner, power 14.9, core_levels 12 to 13 a
+corner on the extracted core, pdown under 1 and noise 0.2 a corner, and under a
+minute for each block deck and mismatch sample. The whole `.ci/run` took 46.7
+minutes and 246 CPU minutes, against the 30 minutes and 120 CPU minutes that CI
+aims at (open in signoff/pending); on a 2-core machine it would take about two
+hours. The decks that wait for VSET to settle stop the clock meanwhile, which
+leaves ngspice no breakpoints: a 60 us wait then costs about 1,200 time points
+instead of 43,000.
 
 ## Using it
 

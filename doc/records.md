@@ -10,7 +10,9 @@ temperature cross, with the passives (res, cap) at either extreme and the HBT
 at the other. The sign-off corners stay as locked. Corner names give process,
 temperature and supply, then the passives (bcs or wcs).
 
-Run on the revision of this note, schematic, one ngspice thread a run.
+Run on the block files of commit 0bdc988, schematic, one ngspice thread a run,
+for vi_loop, ref_mirror, mirror_loop and comparator. The target also lists
+cur_switch and pdown, which were not run at the crossings for this note.
 
 | figure (deck) | ss cold 1.08 V bcs | ss cold 1.08 V wcs | ff hot 1.08 V bcs | ff hot 1.08 V wcs | ss hot 1.32 V bcs | ss hot 1.32 V wcs | ff cold 1.32 V bcs | ff cold 1.32 V wcs |
 |---|---|---|---|---|---|---|---|---|
