@@ -9,6 +9,8 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import logic_power  # noqa: E402
 import power  # noqa: E402
 from harness import case, main  # noqa: E402
+sys.path.insert(0, os.path.join(HERE, "cases"))
+import toggles as toggles_case  # noqa: E402
 
 VDD = 1.2
 
@@ -121,7 +123,7 @@ def unconnected_pin_and_constant_assign_fail():
 
 @case
 def vcd_toggles_count_known_edges_in_the_window():
-    text = open(os.path.join(HERE, "cases", "toggles.vcd")).read()
+    text = toggles_case.vcd()
     toggles = logic_power.vcd_toggles(text, 0, 400)
     expect = {"clk": 4, "acc.count[2]": 1, "acc.count[1]": 1, "acc.count[0]": 2, "gated": 2}
     assert toggles == expect, toggles
@@ -131,7 +133,7 @@ def vcd_toggles_count_known_edges_in_the_window():
 
 @case
 def garbled_vcd_fails():
-    text = open(os.path.join(HERE, "cases", "toggles.vcd")).read()
+    text = toggles_case.vcd()
     assert fails(logic_power.vcd_toggles, text.replace("1#a", "1%"), 0, 400)
     assert fails(logic_power.vcd_toggles, text.replace("b11 \"", "?11 \""), 0, 400)
     assert fails(logic_power.vcd_toggles, text.split("$enddefinitions")[0], 0, 400)
