@@ -8,7 +8,8 @@ into a voltage and back on two integrating capacitors, doubling it with no
 amplifier and cancelling comparator delay, offset and switch charge injection
 ("A Time-Based Energy-Efficient Analog-to-Digital Converter", chapter 3). The
 analog blocks are hand-written SPICE on the kit's sg13_lv devices, rppd and
-cap_cmim; the sequencer is synthesisable SystemVerilog.
+cap_cmim (the two reset switches are thick-oxide sg13_hv devices for now, open
+in signoff/pending); the sequencer is synthesisable SystemVerilog.
 
 ```
       IREF (5 uA from the system)
@@ -185,8 +186,8 @@ VSET at the first sample 0.05 to 2.35 mV (mirror_match).
 
 ### Run time
 
-One core a run, in the clean-clone `.ci/run` of commit 0bdc988 on 8 cores
-(minutes): convert 29.1, dc_levels 16.3 to 17.1 a corner, wakeup 25.2 to 25.8 a
+Elapsed minutes of each one-thread run in the clean-clone `.ci/run` of commit
+0bdc988 on 8 cores, which track its CPU time: convert 29.1, dc_levels 16.3 to 17.1 a corner, wakeup 25.2 to 25.8 a
 corner, overrange 7.7 to 12.6 a corner, power 14.9, core_levels 12 to 13 a
 corner on the extracted core, pdown under 1 and noise 0.2 a corner, and under a
 minute for each block deck and mismatch sample. The whole `.ci/run` took 46.7

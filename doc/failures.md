@@ -91,6 +91,32 @@ Icarus).
   ('timestep too small' at 6.258 us, 58 ns into the ramp); more transient
   iterations (itl4 = 40) did not help. The same input converted to 0 with OVR
   with the earlier reset switches. Not fixed: open in signoff/pending.
+- **The over-range deck's first draft missed both levels.** Its second
+  conversion was started 2.2 us after PD, while the first (at 1.15 V) still
+  ran, since a sum past the range ends only with the last stage; and at
+  fast_hot 1.15 V converted to 1420, inside the range, because R_in is higher
+  there. Fix: EN restarts the second conversion after 5.3 us, and the high
+  level is VIN = VDDA, past the range at every corner.
+- **core_levels read a late conversion at the wrong level at slow_cold.** The
+  core alone converts more slowly than the whole circuit (its first code 4.85 to
+  5.05 us after PD, not 4.2), so the first code came after the bench had moved
+  to the next level. Fix: each level is set while EN is low, after the previous
+  code; the row then gave 0.50 LSB at slow_cold.
+- **Gating the clock with a behavioural source saved no time points.** The
+  repeating PWL behind the gate kept its breakpoints, about 710 time points a
+  microsecond during a wait. Fix: the clock is a series of PULSE bursts with a
+  pulse count, which leave no breakpoints while stopped.
+- **pdown found no operating point at slow_cold** once the thick-oxide reset
+  switches were in (the transient's initial point stopped on 'timestep too
+  small'). Fix: more operating-point iterations in the deck (itl1 = 1000, itl6
+  = 200), which gave 0.0005 uA. Which node makes the powered-down point hard to
+  find was not traced.
+- **The reset switches are thick-oxide devices (sg13_hv_nmos), but the
+  specification has every block on sg13_lv.** They were chosen for the held
+  node's leakage (case V7 under cur_switch below). Not mended: an lv T-switch,
+  two lv NMOS in series whose middle node is pulled up while off so that the
+  device on the capacitor sees a negative gate-source voltage, is the change to
+  try, with the layout redrawn. Open in signoff/pending.
 - **The gate-level logic loses a comparator event that falls just before a
   clock edge (power bench, tt, with the redesigned comparator).** In both
   frames a CMP pulse ended 0.42 ns before a rising CLK edge. The RTL takes the
