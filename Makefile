@@ -8,7 +8,7 @@ VERILATOR_FLAGS := --cc --exe --build -j 2 -O2 -Wall --Wno-fatal
 
 .PHONY: all cosim logic test test-logic test-scripts signoff demo clean crossings dc-mismatch
 
-all: cosim logic layout
+all: cosim logic layout extracted
 
 # LOGIC FOR NGSPICE
 cosim: build/cosim/konslope_cosim.so
@@ -37,6 +37,16 @@ build/layout/adc_core.gds: layout/core.py
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/core.py $@
 
+# The drawn core as the decks simulate it: Magic's extraction through
+# signoff, with the parallel fingers of each transistor merged into one device
+# (signoff checks that it matches the schematic and keeps Magic's capacitance).
+.PHONY: extracted
+extracted: build/extracted/adc_core_merged.spice
+
+build/extracted/adc_core_merged.spice: build/layout/adc_core.gds tools/merge_fingers.py $(wildcard ip/*.spice)
+	signoff extract tools/core_extract.toml adc_core
+	python3 tools/merge_fingers.py build/extracted/adc_core.spice $@
+
 layout-plot: build/layout/adc_core.gds
 	$(PYTHON_EXE) layout/plot_core.py build/layout/adc_core.gds doc/core.png
 
@@ -57,14 +67,27 @@ build/tests/sequence: $(RTL) tests/logic/sequence_tb.cpp
 test-scripts:
 	python3 tests/test_codes.py
 	python3 tests/test_logic_power.py
+	python3 tests/test_merge_fingers.py
 
 # SIGN-OFF
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# With four cores or more the core's run goes beside the whole circuit's, on
+# an eighth of the cores (one at least); with fewer they run one after the
+# other.
 test: all test-logic test-scripts
 	cat signoff/pending
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@cores=$$(nproc); \
+	if [ $$cores -ge 4 ]; then \
+	  share=$$(( cores / 8 > 1 ? cores / 8 : 1 )); \
+	  signoff run signoff/core.toml -j $$share > build/signoff-core.log 2>&1 & core=$$!; \
+	  signoff run signoff/konslopeadc.toml -j $$((cores - share)) > build/signoff-whole.log 2>&1; whole=$$?; \
+	  wait $$core; corerc=$$?; cat build/signoff-core.log build/signoff-whole.log; \
+	  [ $$whole -eq 0 ] && [ $$corerc -eq 0 ]; \
+	else \
+	  signoff run signoff/core.toml && signoff run signoff/konslopeadc.toml; \
+	fi
 
 # RECORDS OUTSIDE CI
 # Crossed corners of each block's shortest deck, and the whole circuit's DC
@@ -72,10 +95,10 @@ test: all test-logic test-scripts
 CROSSINGS := ss_cold_low_bcs,ss_cold_low_wcs,ff_hot_low_bcs,ff_hot_low_wcs,ss_hot_high_bcs,ss_hot_high_wcs,ff_cold_high_bcs,ff_cold_high_wcs
 
 crossings: all
-	signoff sim tools/crossings.toml vi_loop ref_mirror mirror_loop cur_switch comparator pdown --corner $(CROSSINGS) --out build/crossings
+	signoff sim tools/crossings.toml vi_loop ref_mirror mirror_loop cur_switch comparator pdown cmp_pulse --corner $(CROSSINGS) --out build/crossings
 
 dc-mismatch: all
-	signoff sim tools/dc_mismatch.toml dc_levels --corner tt --samples 4 --out build/dc_mismatch
+	signoff sim tools/dc_mismatch.toml dc_levels --corner tt --samples 4 -j 4 --out build/dc_mismatch
 
 demo: all
 	signoff sim signoff/konslopeadc.toml dc_levels --corner tt

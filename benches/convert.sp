@@ -19,10 +19,13 @@ VVIN vin_src 0 pwl(0 0.415
 + 14.21u 0.65 14.211u 0.775
 + 18.81u 0.775 18.811u 0.885)
 
-.options method=gear reltol=1e-4
+* The powered-down operating point at slow_cold needs more operating-point
+* iterations than the default and 10 Tohm from each node to ground, 0.1 pA at
+* a volt (doc/failures.md).
+.options method=gear reltol=1e-4 itl1=1000 itl6=200 rshunt=1e13
 .save v(valid) v(ovr) v(vin) v(en) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 + v(xtop.xcore.c1) v(xtop.xcore.c2) i(VDDA)
-.tran 5n 23.4u
+.tran 5n 23.9u
 .control
 set num_threads=1
 run

@@ -15,10 +15,13 @@ VEN en_src 0 pwl(0 0 61.11u 0 61.111u {vddd}
 + 70.11u {vddd} 70.111u 0 70.31u 0 70.311u {vddd})
 VVIN vin_src 0 pwl(0 0.415 65.21u 0.415 65.211u 0.65 69.81u 0.65 69.811u 0.885)
 
-.options method=gear reltol=1e-4
+* The powered-down operating point at slow_cold needs more operating-point
+* iterations than the default and 10 Tohm from each node to ground, 0.1 pA at
+* a volt (doc/failures.md).
+.options method=gear reltol=1e-4 itl1=1000 itl6=200 rshunt=1e13
 .save v(valid) v(ovr) v(vin) v(en) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-+ v(xtop.xcore.c1) v(xtop.xcore.c2) v(xtop.vset) v(in_on) v(sel)
-.tran 50n 74.1u
++ v(xtop.xcore.c1) v(xtop.xcore.c2) v(xtop.vset) v(in_on) v(sel) v(cmp)
+.tran 50n 74.9u
 .control
 set num_threads=1
 run
@@ -60,5 +63,11 @@ let ref3_step_mv = (c1_to3 - c1_from3)*1e3
 print vset1_off_uv vset2_off_uv vset3_off_uv ref1_step_mv ref2_step_mv ref3_step_mv
 let vset_end_v = vset_end
 print vset_end_v
+
+* The first CMP pulse after the first sample: the reset time of C1 and C2
+meas tran cmp_up when v(cmp)=$&half rise=1 td=$&sample1
+meas tran cmp_down when v(cmp)=$&half fall=1 td=$&cmp_up
+let cmp_pulse_ns = (cmp_down - cmp_up)*1e9
+print cmp_pulse_ns
 .endc
 .end

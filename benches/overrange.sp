@@ -10,9 +10,12 @@ VPD pd_src 0 pwl(0 {vddd} 100n {vddd} 101n 0)
 VEN en_src 0 pwl(0 {vddd} 5.31u {vddd} 5.311u 0 5.51u 0 5.511u {vddd})
 VVIN vin_src 0 pwl(0 {vdd} 5.01u {vdd} 5.011u 0.2)
 
-.options method=gear reltol=1e-4
+* The powered-down operating point at slow_cold needs more operating-point
+* iterations than the default and 10 Tohm from each node to ground, 0.1 pA at
+* a volt (doc/failures.md).
+.options method=gear reltol=1e-4 itl1=1000 itl6=200 rshunt=1e13
 .save v(valid) v(ovr) v(vin) v(en) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-.tran 5n 9.3u
+.tran 5n 9.9u
 .control
 set num_threads=1
 run

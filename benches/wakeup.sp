@@ -10,9 +10,9 @@ konslopeadc wakeup: first codes after power-down at 97 and 3 % of the span, agai
 * discharge, and falls again at 131.01 us with EN, for the first code at 3 %.
 * A last conversion at 3 % after another 60 us wait is the settled one.
 * The clock runs in four bursts around the conversions.
-Xclock1 clk_1 0 clock_burst np=101
+Xclock1 clk_1 0 clock_burst np=111
 Xclock2 clk_2 clk_1 clock_burst td=65u np=119
-Xclock3 clk_3 clk_2 clock_burst td=131u np=100
+Xclock3 clk_3 clk_2 clock_burst td=131u np=110
 Xclock4 clk_src clk_3 clock_burst td=196u
 VPD pd_src 0 pwl(0 {vddd} 100n {vddd} 101n 0 70.91u 0 70.911u {vddd} 131.01u {vddd} 131.011u 0)
 VEN en_src 0 pwl(0 {vddd} 4.91u {vddd} 4.911u 0 65.11u 0 65.111u {vddd}
@@ -21,10 +21,13 @@ VEN en_src 0 pwl(0 {vddd} 4.91u {vddd} 4.911u 0 65.11u 0 65.111u {vddd}
 + 135.91u {vddd} 135.911u 0 196.11u 0 196.111u {vddd})
 VVIN vin_src 0 pwl(0 0.885 69.21u 0.885 69.211u 0.415)
 
-.options method=gear reltol=1e-4
+* The powered-down operating point at slow_cold needs more operating-point
+* iterations than the default and 10 Tohm from each node to ground, 0.1 pA at
+* a volt (doc/failures.md).
+.options method=gear reltol=1e-4 itl1=1000 itl6=200 rshunt=1e13
 .save v(valid) v(ovr) v(vin) v(en) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 + v(pd) v(xtop.vset) v(in_on)
-.tran 50n 200.1u
+.tran 50n 200.9u
 .control
 set num_threads=1
 run

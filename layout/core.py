@@ -427,11 +427,11 @@ def pulse_ctl(x0, y0):
     # set and reset
     pair('S', 'D1', G, V, dp='S1')
     pair('S', 'ARMB', G, 'S1')
-    pair('RN', 'DONE', G, V, dp='R1')
+    pair('RN', 'DONE', G, V, wn=1.0, dp='R1')
     pair('RN', 'RST_CMP', G, 'R1')
     pair('R', 'RN', G, V, wp=1.0)
     # pulse latch
-    pair('Q', 'R', G, V, dp='Q1')
+    pair('Q', 'R', G, V, wn=2.0, dp='Q1')
     pair('Q', 'QB', G, 'Q1')
     pair('QB', 'S', G, V, dp='Q3')
     pair('QB', 'Q', G, 'Q3')
@@ -452,9 +452,9 @@ def pulse_ctl(x0, y0):
     logic.append(('nmos', 2.0, 1.0, 1, 'XD', 'IB_PW', G))
     logic.append(('nmos', 0.5, 0.13, 1, 'X', 'QI', G))
     pair('ZR', 'X', G, V, wn=1.0, dp='Z')
-    logic.append(('rppd2', 0.5, 150.0, 'Z', 'ZR', 128.0, 'NQR', 'Y'))
+    logic.append(('rppd2', 0.5, 125.0, 'Z', 'ZR', 128.0, 'NQR', 'Y'))
     logic.append(('cap', 6.45, 'Z', G))
-    pair('DONE', 'Z', G, V, wp=0.5, l=0.5)
+    pair('DONE', 'Z', G, V)
     # DIS hold
     pair('NQR', 'Q', G, V, dp='N1')
     pair('NQR', 'RST_CMP', G, 'N1')

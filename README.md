@@ -99,10 +99,16 @@ and C2 run between grounded tracks. Ports are labelled on Metal4.
 | CMP / DOUT / DIS wiring | 115 / 62 / 49 fF |
 | planted layout fault (one C2 unit's TopMetal1 tab left out) | caught by LVS |
 
-Area and capacitances come from the extracted netlist of the core
-(`signoff extract signoff/core.toml adc_core`); the whole-circuit rows still run
-the core's schematic, whose wire estimates had to leave it for LVS (open in
-signoff/pending).
+Area and capacitances come from Magic's extraction of the core (`make
+extracted`, which runs `signoff extract tools/core_extract.toml adc_core`).
+Magic writes each finger of a transistor as a device of its own, 283 in all;
+tools/merge_fingers.py merges the parallel fingers into one device with m (194),
+keeping the totals of their diffusion areas, and both configurations sign off
+on that netlist, which signoff matches against the schematic and checks
+against Magic's capacitance. Every whole-circuit deck runs it, except the
+noise estimate, which composes the blocks' schematics (open in
+signoff/pending). The drawn wires lengthened the CMP pulse from 9.5 to 16.2 ns
+at tt, so pulse_ctl's timer was retuned for them (doc/failures.md).
 
 ![drawn core](doc/core.png)
 

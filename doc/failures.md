@@ -97,6 +97,48 @@ Icarus).
   fast_hot 1.15 V converted to 1420, inside the range, because R_in is higher
   there. Fix: EN restarts the second conversion after 5.3 us, and the high
   level is VIN = VDDA, past the range at every corner.
+- **Step control again, on the redesigned comparator (CPU attempt 3, V10).**
+  The first two conversions of convert at tt (3 and 25 %, 10.2 us) were run
+  with XSPICE's trtol of 1 and with xtrtol 3, 5 and 7, and with reltol 2e-4
+  and xtrtol 3. Codes 167 and 388 came out at 1, 3 and 5 (at 3 and 5 the
+  second conversion took three clocks less, with the same code), with 164,179,
+  128,098 and 115,849 Newton iterations. xtrtol 7 stopped with 'timestep too
+  small' at 7.64 us, and reltol 2e-4 with xtrtol 3 at 3.89 us ('trouble with
+  node pd'). With xtrtol 3 in every deck that runs the logic, wakeup at
+  slow_cold then stopped the same way at 67.95 us, and its log held 31
+  d_cosim warnings 'XSPICE time is behind vtime': the analog step was rejected
+  after the Verilated logic had already moved on, so the logic can act on an
+  event that the redone step places elsewhere. At trtol 1 the same deck gave
+  no such warning. Not kept: the decks run at XSPICE's trtol of 1 again, and
+  the step control is not a CPU lever while the logic runs through d_cosim.
+- **The extracted core cost 30 to 50 % more CPU than its schematic.** Magic
+  extracts each finger of a multi-finger transistor as a device: 283
+  transistors against 194. Fix: tools/merge_fingers.py merges fingers with the
+  same model, size, gate, bulk and pair of drain and source nets into one
+  device with m, keeping the totals of their diffusion areas; signoff matches
+  the merged netlist against the schematic and checks its capacitance against
+  Magic's (pex), and every deck that runs the core now takes it. core_levels
+  at tt gave the same codes (179, 658, 1138).
+- **The powered-down operating point at slow_cold failed in the whole
+  circuit** (gmin and source stepping failed, PD read nan): first in overrange
+  with the reference mirror's unit arrays written as one line each with m (22
+  transistors fewer), then in dc_levels with the cells one by one and the drawn
+  core. First fix: the remedy of pdown, itl1 = 1000 and itl6 = 200, in every
+  deck that runs the whole circuit. With the retuned pulse timer the crossing
+  at ss, -40 C, 1.08 V with wcs passives failed again (cmp_pulse), and more
+  gmin and source steps did not help; 1 or 10 Tohm from every node to ground
+  (rshunt) did. Fix: those decks also take rshunt = 1e13, 0.1 pA at a volt,
+  far below the 10 nA held-node and 1 uA power-down budgets. With both, the
+  mirror's unit arrays as m lines solve the powered-down point of dc_levels,
+  overrange and wakeup at slow_cold and fast_hot, and are kept: 22
+  transistors fewer, and the same pdown, mirror_loop, mirror_match and noise
+  figures at the three corners as with the cells one by one. The kit scales a
+  transistor's threshold mismatch by 1/sqrt(m); whether its rppd model does
+  the same for m was not checked.
+- **Conversions end later with the drawn core.** With the extracted core the
+  first code came 3.89 us after EN at fast_hot, not 3.64, so dc_levels ended
+  before its third code. Fix: the decks run 0.5 to 0.8 us longer, and
+  wakeup's clock bursts around the cold wakes are ten clocks longer.
 - **core_levels read a late conversion at the wrong level at slow_cold.** The
   core alone converts more slowly than the whole circuit (its first code 4.85 to
   5.05 us after PD, not 4.2), so the first code came after the bench had moved
@@ -305,3 +347,23 @@ Icarus).
   figures moved by tens of ps from event to event. Fix: reltol = 1e-4 in the
   deck; the first cut then gives run-in 1.9 / -0.6 / 8.5 ps, so the open run-in
   of design-review case R1 was mostly the simulator's.
+- **The drawn core's wiring stretched the CMP pulse to 16.2 ns** at tt (the
+  first pulses after PD in the whole circuit with the extracted core), against
+  8 to 12 ns, and the first conversion after PD ended 0.8 us later (first code
+  4.90 us after PD instead of 4.10), which would have cost the wake-up row its
+  margin. The extraction puts 50 fF of wire on the RC node z beside its 62 fF
+  capacitor, 42 fF on done, which a 0.5u/0.5u inverter drove, 74 fF on q and
+  13 fF on the timer node vt. Attempts, each in the schematic and the layout,
+  measured on the first two pulses after PD at tt / slow_cold / fast_hot:
+  1. z's rppd 150 to 100 um, the done inverter at 2u / 0.5u, 0.13 um long:
+     8.86 ns at tt; at slow_cold the pulse in dc_levels was 11.58 and at
+     fast_hot the first pulse 7.86 ns, under 8. (A first reading of 9.91 and
+     8.29 ns came from decks whose supply had stayed at 1.2 V.)
+  2. q's pull-down from r at 2u and rn's from done at 1u, which shorten the
+     end of the pulse most at slow_cold, with the rppd at 120 um: 9.03 / 11.50
+     / 8.16 ns.
+  3. The rppd at 130 um: 9.38 / 11.87 / 8.52 ns.
+  4. Kept: the rppd at 125 um: 9.21 / 11.70 / 8.34 ns. The block deck runs the
+     schematic, without the wires that the timer now counts on, so its pulse
+     is shorter; the budget holds for the drawn block, and the new cmp_pulse
+     row checks it in dc_levels at every corner.

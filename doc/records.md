@@ -1,7 +1,8 @@
 # Records outside CI
 
 These runs are too long for CI or sit outside the sign-off corners. Each is a
-make target, and its figures come from the schematic.
+make target. The block decks run the schematics; the whole-circuit decks
+(cmp_pulse, dc_levels) run the extracted core.
 
 ## Crossed corners
 
@@ -27,13 +28,21 @@ cur_switch and pdown, which were not run at the crossings for this note.
 | I_OFS change for node S at 0.6 to 0.8 V, % (ref_mirror; 0.05) | **3.59** | **5.81** | **7.27** | **11.09** | **0.083** | **0.106** | 0.036 | 0.037 |
 | I_REF within 0.05 % after EN_REF, ns (ref_mirror; 600) | 296 | 571 | 386 | 544 | 292 | 330 | 240 | 315 |
 | comparator delay, ns (comparator) | 9.10 | 10.67 | 8.19 | 9.90 | 8.41 | 10.12 | 7.32 | 8.96 |
-| CMP pulse, ns (comparator; 8 to 12) | 9.58 | **12.21** | 8.46 | 11.06 | 8.45 | 10.98 | **7.49** | 9.93 |
+| CMP pulse, ns (comparator; 8 to 12), pulse_ctl of commit 0bdc988, schematic | 9.58 | **12.21** | 8.46 | 11.06 | 8.45 | 10.98 | **7.49** | 9.93 |
+| first CMP pulse after PD, ns (cmp_pulse; 8 to 12), drawn core extracted | 11.69 | **14.39** | **7.52** | 9.26 | 8.31 | 10.30 | **6.81** | 8.62 |
 | comparator run-in, ps (comparator; 10) | 1.4 | 4.4 | 2.8 | 2.8 | 1.9 | 0.8 | 2.3 | -0.4 |
 | delay change over level, ps (comparator; 50) | 42.1 | 43.4 | 22.5 | 24.7 | 22.4 | 7.7 | 14.1 | 18.2 |
 | comparator current on, uA (comparator; 90) | 60.2 | 60.1 | 79.5 | 79.3 | 77.0 | 76.9 | 86.5 | 86.2 |
 | VDDA in power-down, nA (ref_mirror alone) | 0.14 | 0.14 | 76.8 | 76.8 | 6.0 | 6.0 | 3.4 | 3.4 |
 
-Figures in bold miss the block budget named in the first column.
+Figures in bold miss the block budget named in the first column. The cmp_pulse
+row comes from `signoff sim tools/crossings.toml cmp_pulse` on the final core
+of this revision (the pulse timer retuned for the drawn wires, doc/failures.md);
+at ss, -40 C, 1.08 V with wcs passives the deck found no operating point until
+it took rshunt, so that figure is from the rerun with it. The other rows are
+from the run above, on the earlier blocks. The comparator deck runs the
+schematic, whose pulse is shorter now that the timer counts on the drawn wires,
+so its crossing figures were not taken again.
 
 What failed:
 
@@ -46,9 +55,11 @@ What failed:
   as at the slow_cold sign-off corner, and I_REF's at ss, -40 C, 1.08 V with
   wcs passives (1.1 %).
 - VSET at the first sample misses 0.5 mV at most crossings, as at fast_hot.
-- The CMP pulse leaves its 8 to 12 ns window at two crossings (12.21 ns and
-  7.49 ns); delay plus pulse stays at most 22.9 ns, within the 25 ns that the
-  decode takes.
+- The CMP pulse of the drawn core leaves its 8 to 12 ns window at three
+  crossings: 14.39 ns at ss, -40 C, 1.08 V with wcs passives, 7.52 and 6.81
+  ns at ff, 85 C, 1.08 V and ff, -40 C, 1.32 V with bcs passives. These are
+  the first pulses after PD. Delay plus pulse at the crossings was not
+  measured on the drawn core; the decode takes up to 25 ns.
 
 These stand as open items in signoff/pending. The V-to-I loop, the mirror
 loop's margins and the comparator's timing hold at every crossing.
@@ -56,8 +67,19 @@ loop's margins and the comparator's timing hold at every crossing.
 ## DC levels with mismatch
 
 `make dc-mismatch` converts the three DC levels at tt with four fixed-seed
-mismatch samples of the whole circuit (about 15 CPU minutes a sample). It was
-not run on this revision: the machine's cores went to the sign-off run. The
-block decks' mismatch rows (comparator offset and delay difference, C1 to C2
-ratio, reset injection difference, I_OFS to I_REF ratio, VSET at the first
-sample) run in CI with eight samples at tt.
+mismatch samples of the whole circuit, the core extracted (about 15 CPU
+minutes a sample). Run in this revision's work on a core whose pulse timer was
+an intermediate one (z's rppd 100 um, before the stronger q and rn pull-downs
+and the 125 um rppd that the sign-off run has); the mismatch run was not
+repeated on the final timer.
+
+| sample | code at 3 % | 50 % | 97 % | mid code from the end-point line, LSB (2) |
+|---|---|---|---|---|
+| 1 | 161 | 630 | 1099 | 0.000 |
+| 2 | 171 | 642 | 1111 | 1.024 |
+| 3 | 162 | 632 | 1101 | 0.513 |
+| 4 | 168 | 641 | 1113 | 0.509 |
+
+Every sample holds the row. The block decks' mismatch rows (comparator offset
+and delay difference, C1 to C2 ratio, reset injection difference, I_OFS to
+I_REF ratio, VSET at the first sample) run in CI with eight samples at tt.
