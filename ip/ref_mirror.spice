@@ -87,8 +87,18 @@ XMGFP gz bstlb GF VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 XMGFU GF PDB VDDA VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * I_REF
-XRR VDDA sR VSSA rppd w=1u l=128u b=0 m=6  ; six unit cells, one rppd each
-XMR dref GF sR VDDA sg13_lv_pmos w=8u l=2u ng=1 m=6 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; x6 of the 5 uA input cell: 30 uA
+XRR1 VDDA sR1 VSSA rppd w=1u l=128u b=0
+XMR1 dref GF sR1 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRR2 VDDA sR2 VSSA rppd w=1u l=128u b=0
+XMR2 dref GF sR2 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRR3 VDDA sR3 VSSA rppd w=1u l=128u b=0
+XMR3 dref GF sR3 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRR4 VDDA sR4 VSSA rppd w=1u l=128u b=0
+XMR4 dref GF sR4 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRR5 VDDA sR5 VSSA rppd w=1u l=128u b=0
+XMR5 dref GF sR5 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRR6 VDDA sR6 VSSA rppd w=1u l=128u b=0
+XMR6 dref GF sR6 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMREN IREF_SW ENB dref VDDA sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; drain gate; GF stays on its cap
 
 * CASCODE BIAS
@@ -98,8 +108,10 @@ XMCBS tcb PD VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 XRBIAS VCB VSSA VSSA rppd w=0.5u l=240u b=0
 
 * I_OFS
-XRO VDDA sO VSSA rppd w=1u l=128u b=0 m=2  ; two unit cells
-XMO dofs GF sO VDDA sg13_lv_pmos w=8u l=2u ng=1 m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRO1 VDDA sO1 VSSA rppd w=1u l=128u b=0
+XMO1 dofs GF sO1 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRO2 VDDA sO2 VSSA rppd w=1u l=128u b=0
+XMO2 dofs GF sO2 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRO3 VDDA sO3 VSSA rppd w=1u l=581.818u b=0
 XMO3 dofs GF sO3 VDDA sg13_lv_pmos w=1.76u l=2u ng=1 as=0.5984p ad=0.5984p ps=4.2u pd=4.2u
 XMOC IOFS VCB dofs VDDA sg13_lv_pmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; same current density as XMSC and XMINC
@@ -167,8 +179,40 @@ XCF VSET VSSA cap_cmim w=103u l=103u  ; 16 pF, sets kT/C
 * The gate's leakage at fast_hot flows through XRF once BYP falls, so its
 * NMOS is narrow and its PMOS long.
 XMFTS tfast BYPB VDDA VDDA sg13_lv_pmos w=170u l=0.13u ng=17 as=57.8p ad=57.8p ps=340.7u pd=340.7u  ; top switch; XMSTS matches its drop
-XRFL tfast sF VSSA rppd w=1u l=128u b=0 m=17  ; 17 unit cells, one rppd each
-XMFL dfast G sF VDDA sg13_lv_pmos w=8u l=2u ng=1 m=17 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF1 tfast sF1 VSSA rppd w=1u l=128u b=0
+XMF1 dfast G sF1 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF2 tfast sF2 VSSA rppd w=1u l=128u b=0
+XMF2 dfast G sF2 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF3 tfast sF3 VSSA rppd w=1u l=128u b=0
+XMF3 dfast G sF3 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF4 tfast sF4 VSSA rppd w=1u l=128u b=0
+XMF4 dfast G sF4 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF5 tfast sF5 VSSA rppd w=1u l=128u b=0
+XMF5 dfast G sF5 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF6 tfast sF6 VSSA rppd w=1u l=128u b=0
+XMF6 dfast G sF6 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF7 tfast sF7 VSSA rppd w=1u l=128u b=0
+XMF7 dfast G sF7 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF8 tfast sF8 VSSA rppd w=1u l=128u b=0
+XMF8 dfast G sF8 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF9 tfast sF9 VSSA rppd w=1u l=128u b=0
+XMF9 dfast G sF9 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF10 tfast sF10 VSSA rppd w=1u l=128u b=0
+XMF10 dfast G sF10 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF11 tfast sF11 VSSA rppd w=1u l=128u b=0
+XMF11 dfast G sF11 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF12 tfast sF12 VSSA rppd w=1u l=128u b=0
+XMF12 dfast G sF12 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF13 tfast sF13 VSSA rppd w=1u l=128u b=0
+XMF13 dfast G sF13 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF14 tfast sF14 VSSA rppd w=1u l=128u b=0
+XMF14 dfast G sF14 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF15 tfast sF15 VSSA rppd w=1u l=128u b=0
+XMF15 dfast G sF15 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF16 tfast sF16 VSSA rppd w=1u l=128u b=0
+XMF16 dfast G sF16 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF17 tfast sF17 VSSA rppd w=1u l=128u b=0
+XMF17 dfast G sF17 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMFC vfast VCB dfast VDDA sg13_lv_pmos w=136u l=0.5u ng=17 as=46.24p ad=46.24p ps=272.7u pd=272.7u  ; 17 fingers of XMSC
 XRFA1 vfast rfa VSSA rppd w=1u l=16u b=0  ; R_set/17 from two of its units
 XRFA2 rfa VSSA VSSA rppd w=1u l=16u b=0

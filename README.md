@@ -120,8 +120,8 @@ event that ends 0.42 ns before a clock edge is read by several clock-domain
 registers at once, which disagree in the kit-cell netlist (a fault of the
 logic, open in signoff/pending). The same run gave VDDA 94.0 uW at tt.
 
-The power bench runs the whole circuit for two frames at 100 kS/s (0.9 to 20.9
-us after PD falls, mid-span input) and takes the VDDA current from that
+The power bench runs the whole circuit for one frame at 100 kS/s (0.9 to 10.9
+us after PD falls, the first frame, mid-span input) and takes the VDDA current from that
 transient. The logic is the Yosys netlist of the same RTL in the kit's cells,
 and its share is made from transistors without a 440-cell transient:
 
@@ -216,8 +216,10 @@ Two commands set everything up on a fresh machine of this kind and run it:
 the machine provides: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys
 (read_slang), Python 3 with numpy and the klayout module, the IHP SG13G2 kit
 under $PDK_ROOT, and signoff, the sign-off command. `make layout` draws the core
-into build/layout/adc_core.gds; `make crossings` and `make dc-mismatch` make the
-records of doc/records.md, outside CI. The last line of a signoff run is its verdict,
+into build/layout/adc_core.gds and `make extracted` extracts it for the decks;
+`make crossings` and `make dc-mismatch` make the records of doc/records.md,
+outside CI. With four cores or more, `make test` runs the core's configuration
+on an eighth of them beside the whole circuit's. The last line of a signoff run is its verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
 the list of open items, signoff/pending, which CI prints.
 
@@ -264,5 +266,5 @@ edge of a stage, within its frame, and the next frame starts clean.
 | signoff/ | the sign-off configurations (whole circuit, core), the locked limits and the open items |
 | tests/ | logic tests (Verilator), script tests with their inputs in tests/cases/, and the planted faults |
 | layout/ | the drawn core (core.py) and the script that draws doc/core.png |
-| tools/ | synthesis script of the logic in kit cells; configurations of the records outside CI |
+| tools/ | synthesis script of the logic in kit cells; the finger merge of the extracted core and the configuration its extraction reads; configurations of the records outside CI |
 | doc/ | design review table (design_review.rst), design failures, records outside CI, the core's picture |

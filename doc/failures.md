@@ -129,12 +129,15 @@ Icarus).
   gmin and source steps did not help; 1 or 10 Tohm from every node to ground
   (rshunt) did. Fix: those decks also take rshunt = 1e13, 0.1 pA at a volt,
   far below the 10 nA held-node and 1 uA power-down budgets. With both, the
-  mirror's unit arrays as m lines solve the powered-down point of dc_levels,
-  overrange and wakeup at slow_cold and fast_hot, and are kept: 22
-  transistors fewer, and the same pdown, mirror_loop, mirror_match and noise
-  figures at the three corners as with the cells one by one. The kit scales a
-  transistor's threshold mismatch by 1/sqrt(m); whether its rppd model does
-  the same for m was not checked.
+  mirror's unit arrays as m lines solved the powered-down point of dc_levels,
+  overrange and wakeup at slow_cold and fast_hot, and gave the same pdown,
+  mirror_loop, mirror_match and noise figures at the three corners as the
+  cells one by one. But in the clean-clone run of commit 397acc4 the spread of
+  the I_OFS to I_REF ratio over eight mismatch samples rose from 0.17 to 0.26
+  % (ofs_ratio_sigma, 0.2 %): the kit scales a transistor's threshold mismatch
+  by 1/sqrt(m), but an rppd with m draws the mismatch of one unit, so an array
+  written with m no longer averages its resistors. The mirror is back to its
+  cells one by one.
 - **Conversions end later with the drawn core.** With the extracted core the
   first code came 3.89 us after EN at fast_hot, not 3.64, so dc_levels ended
   before its third code. Fix: the decks run 0.5 to 0.8 us longer, and
