@@ -118,19 +118,19 @@ far. Open rows are listed in signoff/pending.
      - major
      - fast-charge switch made smaller (it leaked 18.7 nA through R_F at fast_hot); boost at 50 uA while BYP only; gate filter 330 kohm and 15 pF so the cells' gate leakage drops below 0.3 mV; thirteen attempts in doc/failures.md
      - mirror_match at every corner and with eight seeds at tt; wakeup at every corner, first codes at 97 and 3 % against settled ones
-     - mirror_match 0.15 / 0.45 / -2.46 mV, eight samples at tt 0.05 to 2.35 mV (sigma 0.74 mV), against 0.5: open; wakeup met at tt and slow_cold (4.25, 4.19 us), missed at fast_hot (8 LSB)
+     - mirror_match 0.15 / 0.45 / -2.46 mV, eight samples at tt 0.05 to 2.35 mV (sigma 0.74 mV), against 0.5: open; wakeup with the drawn core met at tt and slow_cold (4.70, 4.85 us), missed at fast_hot (8 and 9 LSB)
    * - V2
      - dc_levels converts in the first three frames after PD, so a fast-leg offset e puts the mid code e/4 off the line
      - major
      - dc_levels resets the logic with a PD pulse, waits 60 us with EN low and the clock stopped while VSET settles, then converts the three levels back to back
      - dc_levels, printing VSET at each sample against its settled value and C1's rise over each epsilon clock
-     - 0.00 / 0.92 / 1.13 LSB (it was 1.02 / 2.27 / 3.34 in the first three frames after PD); VSET at the samples within 75 / 33 / 15 uV of its value at the end of the run: met
+     - with the drawn core 0.51 / 1.84 / 0.57 LSB (0.00 / 0.92 / 1.13 on the schematic core; 1.02 / 2.27 / 3.34 in the first three frames after PD before the fix); the samples' VSET agree within 4 uV at each corner: met
    * - V3
      - codes.py reported codes as LSB; one LSB is 0.99 / 1.10 / 0.89 codes at tt / slow_cold / fast_hot
      - minor
      - each run's own codes per LSB; wakeup converts 97 and 3 % after PD and again settled, and takes its code step from the two settled codes
      - test-scripts (deviation_in_lsb_of_a_steeper_run, tolerance_follows_the_runs_own_code_step); convert, dc_levels, wakeup
-     - test-scripts pass; wakeup takes 0.983 / 1.093 / 0.887 codes per LSB from its settled codes at 3 and 97 %: met
+     - test-scripts pass; wakeup takes 0.980 / 1.089 / 0.884 codes per LSB from its settled codes at 3 and 97 %: met
    * - V4
      - I_REF within 0.05 % only 297 / 618 / 2215 ns after EN_REF, which leads the epsilon clock by 600 ns
      - major
@@ -142,7 +142,7 @@ far. Open rows are listed in signoff/pending.
      - major
      - cmp_noise takes the noise at the gain/latch diode pair with each stage's share; second PMOS stage, bleeds into the latch diodes, reltol 1e-4 in the comparator deck
      - cmp_noise and comparator decks at every corner; cmp_match with eight seeds at tt
-     - delay change 9.7 / 42.1 / 31.0 ps (0.02 to 0.47 V, the deck's range): met; noise 111.6 / 109.7 / 110.1 uV against 25: open; offset spread 0.378 mV, SEL delay difference spread 337 ps (cmp_match)
+     - delay change 9.7 / 38.8 / 26.7 ps (0.02 to 0.47 V, the deck's range, after the pulse timer's retune): met; noise 111.6 / 109.7 / 110.1 uV against 25: open; offset spread 0.378 mV, SEL delay difference spread 337 ps (cmp_match)
    * - V6
      - the I_REF term of the noise estimate takes one window at full weight, without the conversion's weighting or the shared gate line's correlation
      - major
@@ -166,13 +166,13 @@ far. Open rows are listed in signoff/pending.
      - major
      - each kit cell type simulated at transistor level (switching energy at two loads, clock energy, pin charge, delay, leakage), weighted by the toggles of the Yosys netlist replayed in Icarus on the same run's logic inputs; registers that share an enable behind kit clock gates
      - power bench; test-scripts (test_logic_power)
-     - the method stands, but the replay no longer gives the transistor run's codes (a comparator event raced against a clock edge; open as logic_event_race), so the power row is not judged; VDDA 94.0 uW at tt
+     - the method stands, but the replay no longer gives the transistor run's codes (a comparator event raced against a clock edge; open as logic_event_race), so the power row is not judged; one frame now, VDDA 100.2 uW at tt with the drawn core
    * - V10
      - CI 21.6 min and 82 CPU minutes on one machine, 45 min and 158 CPU minutes on another; the new benches add to it
      - major
-     - convert starts each conversion by a rising EN; the over-range levels moved to a deck of their own; decks that wait for VSET stop the clock (no breakpoints) with a 50 ns maximum step
+     - convert starts each conversion by a rising EN; the over-range levels moved to a deck of their own; decks that wait for VSET stop the clock (no breakpoints) with a 50 ns maximum step; the extracted core's parallel fingers merged into one device each (tools/merge_fingers.py); the core's configuration runs beside the whole circuit's
      - the sign-off run of this revision
-     - clean-clone .ci/run of commit 0bdc988: 46.7 minutes and 246 CPU minutes on 8 cores (convert 29.1, dc_levels about 17 a corner, wakeup about 25 a corner, overrange 8 to 13 a corner, power 14.9, core_levels 12 to 13 a corner on the extracted core): open (cpu_time)
+     - clean-clone .ci/run of commit 0bdc988: 46.7 minutes and 246 CPU minutes on 8 cores; of commit 5a9f669, with the core extracted in every whole-circuit deck (its fingers merged, 194 transistors instead of 283), power on one frame and the core's configuration beside the whole circuit's: 34.4 minutes and about 200 CPU minutes (convert 23.7, dc_levels about 15 a corner, wakeup about 21 a corner, overrange about 9.5 a corner, power 7.1, core_levels about 8.3 a corner). Looser step control (xtrtol 3) saved 22 % but let the analog step be rejected after the Verilated logic had moved on ('XSPICE time is behind vtime'), and wakeup stopped at slow_cold, so it was taken out: open (cpu_time)
    * - V11
      - the review table was docs/review.md; block files opened with headers of figures
      - minor

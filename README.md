@@ -32,26 +32,27 @@ VIN -R_in-+--[S]                           |  pulse_ctl: 10 ns pulse, DIS hold  
 ## Results
 
 Every figure below is simulated in ngspice with the kit's models, in the
-clean-clone `.ci/run` of commit 0bdc988 (`signoff run` on each configuration)
-unless another run is named. The whole-circuit rows run every analog block at
-transistor level, from the schematic, and the logic through d_cosim; the drawn
-core is signed off on its extracted layout in its own configuration. Deviations
-are in LSB of the 0.5 V span, taken with each run's own code step. Open rows
-are listed, with their reasons, in signoff/pending.
+clean-clone `.ci/run` of commit 5a9f669 (`signoff run` on each configuration)
+unless another run is named. The whole-circuit rows run the drawn core from its
+extracted layout (Magic's wiring capacitance, parallel fingers merged), the
+reference mirror and the V-to-I converter from their schematics, and the logic
+through d_cosim; the noise row composes the blocks' schematics. Deviations are
+in LSB of the 0.5 V span, taken with each run's own code step. Open rows are
+listed, with their reasons, in signoff/pending.
 
 | row (limit) | tt | slow_cold | fast_hot | run | status |
 |---|---|---|---|---|---|
-| convert: worst deviation of five levels from the end-point line (<= 2 LSB) | 0.61 | | | convert, schematic | met |
-| convert: conversions done in their frame, in order (>= 5) | 5 | | | convert, schematic | met |
-| DC levels: mid code from the end-point line (<= 2 LSB) | 0.00 | 0.92 | 1.13 | dc_levels, schematic | met on the schematic; the extracted core is not yet in the whole circuit |
-| DC levels: conversions done (>= 3) | 3 | 3 | 3 | dc_levels, schematic | met |
-| input-referred noise, .noise estimate (<= 0.4 LSB rms) | 0.90 | 0.71 | 1.07 | noise, schematic | open |
-| wake-up from PD to a first code within 2 LSB of the settled one, at 97 and 3 % (<= 5 us) | 4.25 | 4.19 | missed (8 LSB) | wakeup, schematic | open at fast_hot |
-| power-down current of VDDA (<= 1 uA; stretch 0.15 uA) | 0.011 | 0.0005 | 0.46 | pdown, schematic | met; stretch missed at fast_hot |
-| power at 1.2 V, 27 C, 100 kS/s, logic included (<= 130 uW) | not judged | | | power, schematic | open: the gate-level replay loses a raced comparator event (VDDA alone 94.0 uW) |
+| convert: worst deviation of five levels from the end-point line (<= 2 LSB) | 0.51 | | | convert, extracted core | met |
+| convert: conversions done in their frame, in order (>= 5) | 5 | | | convert, extracted core | met |
+| DC levels: mid code from the end-point line (<= 2 LSB) | 0.51 | 1.84 | 0.57 | dc_levels, extracted core | met |
+| DC levels: conversions done (>= 3) | 3 | 3 | 3 | dc_levels, extracted core | met |
+| input-referred noise, .noise estimate (<= 0.4 LSB rms) | 0.90 | 0.71 | 1.07 | noise, schematic blocks | open |
+| wake-up from PD to a first code within 2 LSB of the settled one, at 97 and 3 % (<= 5 us) | 4.70 | 4.85 | missed (8 and 9 LSB) | wakeup, extracted core | open at fast_hot |
+| power-down current of VDDA (<= 1 uA; stretch 0.15 uA) | 0.011 | 0.0004 | 0.46 | pdown, extracted core | met; stretch missed at fast_hot |
+| power at 1.2 V, 27 C, 100 kS/s, logic included (<= 130 uW) | not judged | | | power, extracted core | open: the gate-level replay loses a raced comparator event (VDDA alone 100.2 uW) |
 | V-to-I loop phase margin (>= 45 deg) | 87.7 | 85.4 | 90.1 | vi_loop, schematic | met |
 | V-to-I loop gain margin (>= 10 dB) | 19.0 | 18.5 | 19.1 | vi_loop, schematic | met |
-| core alone, mid code from the end-point line (<= 2 LSB) | 0.50 | 0.50 | 1.50 | core_levels, extracted layout | met |
+| core alone, mid code from the end-point line (<= 2 LSB) | 0.50 | 1.00 | 0.00 | core_levels, extracted layout | met |
 | SNDR, DNL, missing codes, model agreement | | | | | open: the model is not built |
 | logic bench, reset test, OpenROAD flow | | | | | open: not built |
 
@@ -59,26 +60,29 @@ Own rows of the project, in the same run:
 
 | row (bound) | tt | slow_cold | fast_hot | run | status |
 |---|---|---|---|---|---|
-| over-range: VIN at VDDA and at 0.2 V give OVR with 1535 and 0 | yes | no value: ngspice stops at the zero-input crossing | yes | overrange, schematic | open at slow_cold |
-| PD raised mid-conversion drops it (no VALID while PD is high) | yes | yes | yes | wakeup, schematic | met |
+| over-range: VIN at VDDA and at 0.2 V give OVR with 1535 and 0 | yes | yes | yes | overrange, extracted core | met |
+| PD raised mid-conversion drops it (no VALID while PD is high) | yes | yes | yes | wakeup, extracted core | met |
+| first CMP pulse of a conversion (8 to 12 ns) | 9.20 | 11.70 | 8.35 | dc_levels, extracted core | met |
 | mirror loop phase margin, normal / boosted (>= 45 deg) | 53.3 / 78.7 | 47.9 / 72.5 | 55.6 / 82.4 | mirror_loop, schematic | met |
 | mirror start-up, PD to I_REF within 0.05 % (<= 1400 ns) | 1174 | 1150 | 1159 | mirror_loop, schematic | met |
 | VSET at the first sample (<= 0.5 mV) | 0.15 | 0.45 | 2.46 | mirror_match, schematic | open at fast_hot and with mismatch |
 | mismatch spreads, eight samples at tt | see Blocks | | | cmp_match, core_match, mirror_match | injection difference open |
 
 The five levels at 3, 25, 50, 75 and 97 % of the span converted to 167, 388,
-640, 891 and 1113 at tt, one conversion started by EN every 4.6 us. dc_levels,
+639, 889 and 1110 at tt, one conversion started by EN every 4.6 us. dc_levels,
 which converts with VSET settled (it waits 60 us with the clock stopped after
-PD), gave 167 / 640 / 1113, 263 / 790 / 1315 and 87 / 515 / 941 at tt /
-slow_cold / fast_hot, with the largest integrating-node voltage 0.40 / 0.49 /
-0.33 V, within the reference current's 0.55 V compliance. VSET at its three
-samples sat 75 / 24 to 33 / 10 to 15 uV from its value at the end of the run,
-and C1 rose 99.9 to 100.6 / 111.4 to 112.2 / 90.7 to 91.6 mV over the last 45
-ns of each epsilon clock (I_REF x 45 ns / C1). wakeup's first codes after PD
-were 1113 and 167 at tt, 1314 and 262 at slow_cold, and 948 and 95 at fast_hot,
-against settled 1113 / 167, 1315 / 263 and 941 / 87. The noise row's terms at
-fast_hot are comparator 0.99, I_REF 0.36 and I_IN path 0.23 (of which VSET
-0.10) LSB rms; the comparator term now counts every stage.
+PD), gave 167 / 639 / 1110, 266 / 792 / 1314 and 85 / 511 / 936 at tt /
+slow_cold / fast_hot, with the largest integrating-node voltage 0.41 / 0.52 /
+0.34 V, within the reference current's 0.55 V compliance. VSET at its three
+samples sat within 8 uV of its value at 74 us at tt and slow_cold; at fast_hot
+the three samples agree within 4 uV but sit 0.10 mV above the value at 74 us,
+which falls at the end of the third conversion there. C1 rose 98.2 to 98.9 /
+109.3 to 110.1 / 89.4 to 90.2 mV over the last 45 ns of each epsilon clock
+(I_REF x 45 ns / C1). wakeup's first codes after PD were 1110 and 167 at tt,
+1314 and 265 at slow_cold, and 943 and 93 at fast_hot, against settled 1110 /
+167, 1314 / 266 and 936 / 85. The noise row's terms at fast_hot are comparator
+0.99, I_REF 0.36 and I_IN path 0.23 (of which VSET 0.10) LSB rms; the
+comparator term counts every stage.
 
 ### The drawn core
 
@@ -115,10 +119,12 @@ at tt, so pulse_ctl's timer was retuned for them (doc/failures.md).
 ### Power
 
 In this revision the power row is not judged: the gate-level replay (below)
-gave 1535 with OVR where the transistor run gave 640, because a comparator
-event that ends 0.42 ns before a clock edge is read by several clock-domain
+gave 1535 with OVR where the transistor run gave 639, because a comparator
+event that ends just before a clock edge is read by several clock-domain
 registers at once, which disagree in the kit-cell netlist (a fault of the
-logic, open in signoff/pending). The same run gave VDDA 94.0 uW at tt.
+logic, open in signoff/pending). The same run gave VDDA 100.2 uW at tt with the
+drawn core (94.0 uW with the schematic core in the run of commit 0bdc988), and
+the replay's own sums 15.4 uW for the logic and 3.2 uW for its pins.
 
 The power bench runs the whole circuit for one frame at 100 kS/s (0.9 to 10.9
 us after PD falls, the first frame, mid-span input) and takes the VDDA current from that
@@ -159,7 +165,10 @@ get no delay in it, as a built clock tree aligns gated and ungated clocks.
 ### Blocks
 
 Block decks at each corner, schematic, run with `signoff sim
-signoff/konslopeadc.toml DECK --corner CORNER` on this revision. The sign-off
+signoff/konslopeadc.toml DECK --corner CORNER`: the comparator deck on this
+revision, after the pulse timer's retune (the drawn core's pulse is in the own
+rows above), the others on commit 0bdc988, whose block files this revision
+leaves as they were. The sign-off
 run runs mirror_loop, mirror_match, cmp_match and core_match, which own rows
 read; the other block decks are run apart.
 
@@ -176,10 +185,10 @@ read; the other block decks are run apart.
 | PD falling to I_REF within 0.05 %, ns (mirror_loop) | 1174 | 1150 | 1159 |
 | I_IN over VIN 0.40 to 0.90 V, uA; INL, LSB (vi_dc) | 1.68 to 16.58; 0.06 | 3.03 to 19.68; 0.04 | 0.56 to 13.99; 0.11 |
 | I_IN change for a drain of 0 to 0.47 V, ppm (vi_dc) | 41 | 41 | 134 |
-| comparator delay, ns; delay plus pulse, ns (comparator) | 9.03; 18.61 | 9.10; 18.68 | 9.28; 19.72 |
-| delay change over level 0.02 to 0.47 V, ps; run-in, ps (comparator) | 9.7; 1.4 | 42.1; 1.4 | 31.0; 1.5 |
-| comparator current on, uA; CMP pulse, ns (comparator) | 75.7; 9.58 | 60.2; 9.58 | 89.1; 10.44 |
-| pulse_ctl charge a pulse, pC (comparator) | 0.84 | 0.62 | 1.44 |
+| comparator delay, ns; delay plus pulse, ns (comparator) | 9.04; 15.22 | 9.11; 16.37 | 9.29; 15.21 |
+| delay change over level 0.02 to 0.47 V, ps; run-in, ps (comparator) | 9.7; 0.1 | 38.8; 0.3 | 26.7; 1.9 |
+| comparator current on, uA; CMP pulse without the drawn wires, ns (comparator) | 75.7; 6.18 | 60.2; 7.26 | 89.1; 5.92 |
+| pulse_ctl charge a pulse, pC (comparator) | 1.23 | 0.62 | 2.07 |
 | noise a comparison, uV rms: total (preamplifier, second stage, gain/latch) (cmp_noise) | 111.6 (60.6, 73.4, 58.2) | 109.7 (57.4, 72.3, 59.3) | 110.1 (61.6, 72.4, 55.6) |
 | reset residue, uV; reset injection, mV (cur_switch) | 0.58; 0.21 | 21.0; 0.15 | 0.75; 0.26 |
 | held-node leakage, nA; switch-gate skew, ps (cur_switch) | 0.010; 27.6 | 0; 57.2 | 1.06; 23.4 |
@@ -193,13 +202,15 @@ VSET at the first sample 0.05 to 2.35 mV (mirror_match).
 ### Run time
 
 Elapsed minutes of each one-thread run in the clean-clone `.ci/run` of commit
-0bdc988 on 8 cores, which track its CPU time: convert 29.1, dc_levels 16.3 to 17.1 a corner, wakeup 25.2 to 25.8 a
-corner, overrange 7.7 to 12.6 a corner, power 14.9, core_levels 12 to 13 a
-corner on the extracted core, pdown under 1 and noise 0.2 a corner, and under a
-minute for each block deck and mismatch sample. The whole `.ci/run` took 46.7
-minutes and 246 CPU minutes, against the 30 minutes and 120 CPU minutes that CI
-aims at (open in signoff/pending); on a 2-core machine it would take about two
-hours. The decks that wait for VSET to settle stop the clock meanwhile, which
+5a9f669 on 8 cores, which track its CPU time: convert 23.7, dc_levels 14.4 to
+15.0 a corner, wakeup 20.3 to 22.0 a corner, overrange 8.9 to 10.0 a corner,
+power 7.1 (one frame), core_levels about 8.3 a corner on the extracted core
+(three runs in 25 minutes on the one core that the core's configuration gets),
+and about 7 minutes for pdown, noise, the block decks and the 32 mismatch
+samples together. The whole `.ci/run` took 34.4 minutes and about 200 CPU
+minutes, against the 30 minutes and 120 CPU minutes that CI aims at (open in
+signoff/pending); on a 2-core machine the sign-off runs would take about 100
+minutes. The decks that wait for VSET to settle stop the clock meanwhile, which
 leaves ngspice no breakpoints: a 60 us wait then costs about 1,200 time points
 instead of 43,000.
 

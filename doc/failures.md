@@ -134,10 +134,10 @@ Icarus).
   mirror_loop, mirror_match and noise figures at the three corners as the
   cells one by one. But in the clean-clone run of commit 397acc4 the spread of
   the I_OFS to I_REF ratio over eight mismatch samples rose from 0.17 to 0.26
-  % (ofs_ratio_sigma, 0.2 %): the kit scales a transistor's threshold mismatch
-  by 1/sqrt(m), but an rppd with m draws the mismatch of one unit, so an array
-  written with m no longer averages its resistors. The mirror is back to its
-  cells one by one.
+  % (ofs_ratio_sigma, 0.2 %). The kit's model file scales a transistor's
+  threshold mismatch by 1/sqrt(m); the rppd's handling of m was not read, and
+  a resistor that draws one unit's mismatch for all m would explain the rise.
+  The mirror is back to its cells one by one.
 - **Conversions end later with the drawn core.** With the extracted core the
   first code came 3.89 us after EN at fast_hot, not 3.64, so dc_levels ended
   before its third code. Fix: the decks run 0.5 to 0.8 us longer, and

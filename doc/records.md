@@ -68,7 +68,7 @@ loop's margins and the comparator's timing hold at every crossing.
 
 `make dc-mismatch` converts the three DC levels at tt with four fixed-seed
 mismatch samples of the whole circuit, the core extracted (about 15 CPU
-minutes a sample). Run in this revision's work on a core whose pulse timer was
+minutes a sample). Run during this revision's work, on a core whose pulse timer was
 an intermediate one (z's rppd 100 um, before the stronger q and rn pull-downs
 and the 125 um rppd that the sign-off run has); the mismatch run was not
 repeated on the final timer.
