@@ -43,7 +43,9 @@ build/layout/adc_core.gds: layout/core.py
 .PHONY: extracted
 extracted: build/extracted/adc_core_merged.spice
 
-build/extracted/adc_core_merged.spice: build/layout/adc_core.gds tools/merge_fingers.py $(wildcard ip/*.spice)
+CORE_SCHEMATICS := ip/adc_core.spice ip/cur_switch.spice ip/int_caps.spice ip/comparator.spice ip/pulse_ctl.spice
+
+build/extracted/adc_core_merged.spice: build/layout/adc_core.gds tools/merge_fingers.py tools/core_extract.toml $(CORE_SCHEMATICS)
 	signoff extract tools/core_extract.toml adc_core
 	python3 tools/merge_fingers.py build/extracted/adc_core.spice $@
 

@@ -45,7 +45,7 @@ def number(text):
 
 
 def merge(lines):
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in lines:
         device = split_device(line)
         if device is None:

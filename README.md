@@ -206,8 +206,9 @@ Elapsed minutes of each one-thread run in the clean-clone `.ci/run` of commit
 15.0 a corner, wakeup 20.3 to 22.0 a corner, overrange 8.9 to 10.0 a corner,
 power 7.1 (one frame), core_levels about 8.3 a corner on the extracted core
 (three runs in 25 minutes on the one core that the core's configuration gets),
-and about 7 minutes for pdown, noise, the block decks and the 32 mismatch
-samples together. The whole `.ci/run` took 34.4 minutes and about 200 CPU
+and for the short decks, all runs of each added: cmp_match 2.0 (eight
+samples), pdown 1.9, mirror_loop 1.3, mirror_match 0.8 (eleven runs), noise
+0.4, core_match 0.3 (eight samples) and vi_loop 0.2. The whole `.ci/run` took 34.4 minutes and about 200 CPU
 minutes, against the 30 minutes and 120 CPU minutes that CI aims at (open in
 signoff/pending); on a 2-core machine the sign-off runs would take about 100
 minutes. The decks that wait for VSET to settle stop the clock meanwhile, which

@@ -118,7 +118,9 @@ Icarus).
   device with m, keeping the totals of their diffusion areas; signoff matches
   the merged netlist against the schematic and checks its capacitance against
   Magic's (pex), and every deck that runs the core now takes it. core_levels
-  at tt gave the same codes (179, 658, 1138).
+  at tt, run on the merged netlist (then still with the xtrtol 3 of the entry
+  above), gave the codes of the sign-off run on the unmerged one (179, 658,
+  1138).
 - **The powered-down operating point at slow_cold failed in the whole
   circuit** (gmin and source stepping failed, PD read nan): first in overrange
   with the reference mirror's unit arrays written as one line each with m (22
@@ -357,7 +359,9 @@ Icarus).
   margin. The extraction puts 50 fF of wire on the RC node z beside its 62 fF
   capacitor, 42 fF on done, which a 0.5u/0.5u inverter drove, 74 fF on q and
   13 fF on the timer node vt. Attempts, each in the schematic and the layout,
-  measured on the first two pulses after PD at tt / slow_cold / fast_hot:
+  measured on the first two pulses after PD at tt / slow_cold / fast_hot in
+  scratch copies of the convert deck cut at 1.9 us, with the extracted core
+  (the cmp_pulse deck, added after, makes the same measurement):
   1. z's rppd 150 to 100 um, the done inverter at 2u / 0.5u, 0.13 um long:
      8.86 ns at tt; at slow_cold the pulse in dc_levels was 11.58 and at
      fast_hot the first pulse 7.86 ns, under 8. (A first reading of 9.91 and
