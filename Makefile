@@ -6,9 +6,9 @@ RTL := rtl/konslope_accum.sv rtl/konslope_logic.sv
 CONFIGS := signoff/core.toml signoff/konslopeadc.toml
 VERILATOR_FLAGS := --cc --exe --build -j 2 -O2 -Wall --Wno-fatal
 
-.PHONY: all cosim flow flow-plot test test-logic test-scripts signoff demo clean crossings dc-mismatch
+.PHONY: all cosim model model-records flow flow-plot test test-logic test-scripts signoff demo clean crossings dc-mismatch
 
-all: cosim flow layout extracted
+all: cosim model flow layout extracted
 
 # LOGIC FOR NGSPICE
 cosim: build/cosim/konslope_cosim.so
@@ -17,6 +17,21 @@ build/cosim/konslope_cosim.so: rtl/konslope_cosim.v $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen ../../rtl/konslope_cosim.v $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
 	test -f $@ || (tail -20 build/cosim/vlnggen.log; exit 1)
+
+# REAL-NUMBER MODEL
+# Built once; each run reads its corner's block parameters at time zero.
+MODEL_SOURCES := model/parameters.svh model/normal.svh model/table.svh model/ref_mirror.sv \
+  model/vi_conv.sv model/cur_switch.sv model/int_caps.sv model/comparator.sv model/pulse_ctl.sv \
+  model/konslope_model.sv
+
+MODEL_FLAGS := --binary --timing -j 2 -O2 -Wall -Wno-fatal -Wno-DECLFILENAME -Wno-BLKSEQ -Wno-UNUSEDSIGNAL -Imodel
+
+model: build/model/model_bench build/model/logic_bench
+
+build/model/%: model/%.sv $(MODEL_SOURCES) $(RTL)
+	rm -rf build/model/$*.d && mkdir -p build/model
+	verilator $(MODEL_FLAGS) --top-module $* --Mdir build/model/$*.d -o ../$* \
+	  $(filter %.sv,$^) > build/model/$*.log 2>&1 || (tail -30 build/model/$*.log; exit 1)
 
 # LOGIC THROUGH THE OPENROAD FLOW
 # The routed netlist with its slow, fast and typical SDF, which the gate-level
@@ -80,6 +95,10 @@ test-scripts:
 	python3 tests/test_merge_fingers.py
 	python3 tests/test_gate_level.py
 	python3 tests/test_flow_figures.py
+	python3 tests/test_noise_weights.py
+	python3 tests/test_model_analysis.py
+	python3 tests/test_results.py
+	python3 tests/test_model_parameters.py
 
 # SIGN-OFF
 signoff: all
@@ -103,6 +122,31 @@ test: all test-logic test-scripts
 	  signoff run signoff/core.toml && signoff run signoff/konslopeadc.toml; \
 	fi
 
+# RESULTS AND DATASHEET
+# RUN names the sign-off run left in build/signoff/, for example
+# make results RUN="clean-clone CI of commit abc1234"
+.PHONY: record tables tables-check plots results
+MODEL_RUN := build/signoff/konslopeadc/spec/model/fast_hot
+
+record:
+	@test -n "$(RUN)" || { echo 'make record RUN="name of the run"'; exit 1; }
+	python3 tools/results.py record --run "$(RUN)" $(CONFIGS)
+
+tables:
+	python3 tools/results.py tables README.md doc/datasheet.md
+
+tables-check:
+	python3 tools/results.py tables --check README.md doc/datasheet.md
+
+plots:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install matplotlib
+	python3 tools/plots.py timing README.md doc/timing.png
+	python3 tools/plots.py power doc/results/record.json doc/power.png
+	python3 tools/plots.py dnl $(MODEL_RUN)/dnl.csv doc/results/record.json doc/dnl.png
+	python3 tools/plots.py spectrum $(MODEL_RUN)/spectrum.csv doc/results/record.json doc/spectrum.png
+
+results: record tables plots
+
 # RECORDS OUTSIDE CI
 # Crossed corners of each block's shortest deck, and the whole circuit's DC
 # levels with four mismatch samples; results are recorded in doc/records.md.
@@ -111,11 +155,31 @@ CROSSINGS := ss_cold_low_bcs,ss_cold_low_wcs,ff_hot_low_bcs,ff_hot_low_wcs,ss_ho
 crossings: all
 	signoff sim tools/crossings.toml vi_loop ref_mirror mirror_loop cur_switch comparator pdown cmp_pulse --corner $(CROSSINGS) --out build/crossings
 
+# The model at slow_cold against the transistors' DC levels, and the model's
+# long records (2^16-point ramp, sines) at fast_hot, into doc/model_records.md.
+model-records: all
+	rm -rf build/model_records
+	-signoff sim signoff/konslopeadc.toml model --corner slow_cold,fast_hot --samples 0 --out build/model_records > build/model_records.log 2>&1
+	-signoff sim signoff/konslopeadc.toml dc_levels --corner slow_cold --out build/model_records/transistors >> build/model_records.log 2>&1
+	python3 model/compare.py build/model_records/spec/model/slow_cold/levels.txt \
+	  build/model_records/transistors/spec/dc_levels/slow_cold/post.log > build/model_records/record.md
+	python3 model/records.py build/model_records/spec/model/fast_hot/parameters.txt \
+	  build/model_records/long fast_hot >> build/model_records/record.md
+	cp build/model_records/record.md doc/model_records.md
+
 dc-mismatch: all
 	signoff sim tools/dc_mismatch.toml dc_levels --corner tt --samples 4 -j 4 --out build/dc_mismatch
 
+# The model at typical, its parameters simulated from the blocks at tt; the
+# same levels on transistors are `signoff sim signoff/konslopeadc.toml convert`.
+# signoff sim exits non-zero while a row of the bench is missed (SNDR), so
+# the table itself is the demo's check.
 demo: all
-	signoff sim signoff/konslopeadc.toml dc_levels --corner tt
+	rm -rf build/demo
+	-signoff sim signoff/konslopeadc.toml model --corner tt --samples 0 --out build/demo > build/demo.log 2>&1
+	@test -s build/demo/spec/model/tt/levels_table.txt || (tail -20 build/demo.log; exit 1)
+	@echo "Real-number model at tt, block parameters from the transistor decks (build/demo.log):"
+	@cat build/demo/spec/model/tt/levels_table.txt
 
 clean:
 	rm -rf build

@@ -68,6 +68,7 @@ ac lin 1 1meg 1meg
 let c = abs(i(VC1))/(2*pi*1e6)
 let vfs = abs($iref)*$period/c
 set vfs = $&vfs
+set cfarad = $&c
 let cg = abs(v(xcmp.g1) - v(xcmp.g2))
 set cmpgain = $&cg
 let lsbc = 2048*$gain/abs($iref)*0.5/1024
@@ -99,17 +100,11 @@ let q2 = mean((y[1,n-1]+y[0,n-2])/2*(frequency[1,n-1]-frequency[0,n-2]))*(n-1)
 let r = 2048*sqrt(q2)/(4*$period*abs($iref))
 set vsetcodes = $&r
 
-* I_REF: epsilon clock, MSB ramp up to 4 clocks, and the sub-ranging stages
-* whose weights 4^-i add up to about 1.5 clocks: one window of 6.5 clocks
+* I_REF: its spectrum, which the post script weights by the conversion's
+* windows (white part) and by the code (slow part)
 noise v(out_iref) VVIN dec 20 1k 1g
 setplot previous
-let tw = 6.5*$period
-let x = pi*frequency*tw
-let y = onoise_spectrum^2*(sin(x)/x)^2*tw^2
-let n = length(frequency)
-let q2 = mean((y[1,n-1]+y[0,n-2])/2*(frequency[1,n-1]-frequency[0,n-2]))*(n-1)
-let r = 2048*sqrt(q2)/(4*$period*abs($iref))
-set irefcodes = $&r
+wrdata iref_noise.txt onoise_spectrum
 
 * comparator: noise above 1 MHz at the gain/latch stage's diode pair, the
 * last linear node, over the gain to it at 1 MHz, so every stage counts;
@@ -125,17 +120,22 @@ setplot previous
 let r = onoise_spectrum[0]/sqrt(4*1.380649e-23*($celsius+273.15)*$rtest/1e-6)
 set rppdratio = $&r
 
-* referred to the input at this corner's gain
-let iref_lsb = $irefcodes/$lsbcodes
+* referred to the input at this corner's gain; the codes of 3, 50 and 97 %
 let iin_path_lsb = $iincodes/$lsbcodes
 let vset_lsb = $vsetcodes/$lsbcodes
 let cmp_lsb = 512*$cmpv*sqrt(8/3)/$vfs/$lsbcodes
-let input_lsb = sqrt(iref_lsb^2 + iin_path_lsb^2 + cmp_lsb^2)
+let iref_a = $iref
+let c_f = $cfarad
+let celsius = $celsius
+let code_03 = 2048*(abs($iin0) - 0.235*$gain)/abs($iref)
+let code_50 = 2048*abs($iin0)/abs($iref)
+let code_97 = 2048*(abs($iin0) + 0.235*$gain)/abs($iref)
 let cmp_uv = $cmpv*1e6
 let vset_uv = $vsetuv
 let vfs_mv = $vfs*1e3
 let codes_per_lsb = $lsbcodes
 let rppd_noise_ratio = $rppdratio
-print iref_lsb iin_path_lsb vset_lsb cmp_lsb input_lsb cmp_uv vset_uv vfs_mv codes_per_lsb rppd_noise_ratio
+print iin_path_lsb vset_lsb cmp_lsb cmp_uv vset_uv vfs_mv codes_per_lsb rppd_noise_ratio
+print iref_a c_f celsius code_03 code_50 code_97
 .endc
 .end

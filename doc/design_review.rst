@@ -214,9 +214,9 @@ far. Open rows are listed in signoff/pending.
    * - W6
      - the noise estimate weights the I_REF term by one window at full weight, and no estimate carries the reset kT/C
      - major
-     - each window weighted by the sequence; the model carries noise per event, window and reset
-     - noise deck with tests of known answers; the model's SNDR
-     - not yet built: open in signoff/pending (noise_weighting, sndr)
+     - I_REF's white noise weighted by the conversion's windows (2 + 4 I_IN / I_REF clocks and 3 for the stages) and its noise below 1 MHz as code x delta; the reset kT/C printed beside the row; the model draws noise per comparison, per 25 ns of each current and per reset
+     - noise with its post script benches/noise_weights.py and tests/test_noise_weights.py (known answers: white and 1/f spectra, window weights, kT/C, bad inputs); model (SNDR of a coherent sine with every noise source)
+     - I_REF term 0.23 / 0.21 / 0.25 LSB at tt / slow_cold / fast_hot (0.33 / 0.29 / 0.36 before), reset 0.16 / 0.12 / 0.20 LSB (signoff sim of the noise deck on this revision); the model's SNDR in the results table: met for the weighting, the noise row itself stays open (W7)
    * - W7
      - fast_hot: the noise row needs about 24 uV a comparison, out of reach inside the power row; SNDR 52 dB allows about 67 uV against 111 uV today
      - major

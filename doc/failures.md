@@ -247,6 +247,48 @@ Icarus).
   when the netlist's toggles move; an event close to an edge is judged against
   the twin's code, where the last stage's count decides the same way.
 
+## Real-number model
+
+- **The MSB ramp never ended in the model.** The comparator model took the
+  far root of its crossing equation when the ramp bends down with the
+  mirror's output conductance, so the crossing was placed microseconds late
+  and the sixth MSB edge dropped every conversion with OVR. Fix: the near root
+  in the form that keeps its digits when the bend is small; the ideal
+  parameters then gave DNL 0.000 over the span.
+- **A sweep took 46 s in Icarus.** The RTL and the event-driven blocks cost
+  about 80 us a clock, so a corner's sweep, sine and samples would have taken
+  minutes. Fix: the model is built once by Verilator (--timing) and reads each
+  run's parameters at time zero, 6.5 s for the sweep. Verilator runs an
+  intra-assignment delay as a blocking wait, so the comparator schedules its
+  evaluations and decisions in fork/join_none processes that carry a serial.
+- **The model bench printed no table at one corner.** It wrote the list of
+  levels and the records of their conversions to the same file, so the
+  simulator read an empty list. Fix: level_inputs.txt for the list.
+- **Parameter runs used a stale model.** The make rule built
+  build/model/NAME from model/NAME.sv, and the bench's file was bench.sv, so
+  make found no rule and kept the first binary. Fix: the file is
+  model_bench.sv, after its module.
+- **Model and transistors disagree by 8 LSB at the 3 % level (agreement,
+  tt).** The extracted core alone, fed 2048-code ideal currents by bench
+  sources (core_levels at tt), converts 173.7 / 655.0 / 1136.3 to 180 / 660 /
+  1139, and the model with the same core parameters to 173 / 655 / 1136. The
+  core transient of the model bench shows the comparator's input pair moving
+  the nodes far more than the plates' 5.6 fF: a CMP pulse that resets the held
+  node from a level L takes the ramping node down by 0.55 mV + 6.1 mV/V x L,
+  and a held node rises by 0.33 mV + 6.6 mV/V of the ramp that approaches it
+  (tt). Attempts on the model, each with the tt parameters of the same
+  model-bench run, against the transistors' 167 / 639 / 1110 (whole circuit)
+  and 180 / 660 / 1139 (core alone):
+  1. the plates' coupling alone: 159 / 635 / 1112 and 173 / 655 / 1136;
+  2. the reset kick as measured: 166 / 645 / 1125 and 180 / 665 / 1149;
+  3. the kick and the follow as measured: 166 / 651 / 1132 and 181 / 668 /
+     1158.
+  The kick and the follow are nearly equal, the two halves of one charge that
+  the pair takes and gives back, and taken one-sided they move the gain the
+  wrong way, so the model keeps the first form and the block decks still
+  measure and print both. What sets the core's offset of about 7 codes is not
+  found: open in signoff/pending (agreement).
+
 ## ref_mirror
 
 - A cascode replica in the input leg, with VCASC taken from the gate line, had a
