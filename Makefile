@@ -157,12 +157,14 @@ crossings: all
 
 # The model at slow_cold against the transistors' DC levels, and the model's
 # long records (2^16-point ramp, sines) at fast_hot, into doc/model_records.md.
+# signoff sim exits non-zero while a row is missed, so the scripts after it
+# check that their inputs are there.
 model-records: all
 	rm -rf build/model_records
-	-signoff sim signoff/konslopeadc.toml model --corner slow_cold,fast_hot --samples 0 --out build/model_records > build/model_records.log 2>&1
-	-signoff sim signoff/konslopeadc.toml dc_levels --corner slow_cold --out build/model_records/transistors >> build/model_records.log 2>&1
+	signoff sim signoff/konslopeadc.toml model --corner slow_cold,fast_hot --samples 0 --out build/model_records > build/model_records.log 2>&1 || true
+	signoff sim signoff/konslopeadc.toml dc_levels --corner slow_cold --out build/model_records/transistors >> build/model_records.log 2>&1 || true
 	python3 model/compare.py build/model_records/spec/model/slow_cold/levels.txt \
-	  build/model_records/transistors/spec/dc_levels/slow_cold/post.log > build/model_records/record.md
+	  build/model_records/transistors/spec/dc_levels/slow_cold/post.log slow_cold > build/model_records/record.md
 	python3 model/records.py build/model_records/spec/model/fast_hot/parameters.txt \
 	  build/model_records/long fast_hot >> build/model_records/record.md
 	cp build/model_records/record.md doc/model_records.md
@@ -176,7 +178,7 @@ dc-mismatch: all
 # the table itself is the demo's check.
 demo: all
 	rm -rf build/demo
-	-signoff sim signoff/konslopeadc.toml model --corner tt --samples 0 --out build/demo > build/demo.log 2>&1
+	@signoff sim signoff/konslopeadc.toml model --corner tt --samples 0 --out build/demo > build/demo.log 2>&1 || true
 	@test -s build/demo/spec/model/tt/levels_table.txt || (tail -20 build/demo.log; exit 1)
 	@echo "Real-number model at tt, block parameters from the transistor decks (build/demo.log):"
 	@cat build/demo/spec/model/tt/levels_table.txt

@@ -42,11 +42,13 @@ def mid_deviation(codes):
 
 
 def main():
-    if len(sys.argv) != 3:
-        fail("usage: compare.py MODEL_LEVELS TRANSISTOR_POST_LOG")
+    if len(sys.argv) != 4:
+        fail("usage: compare.py MODEL_LEVELS TRANSISTOR_POST_LOG NAME")
     modelled, transistor = model_codes(sys.argv[1]), transistor_codes(sys.argv[2])
     if None in modelled or None in transistor or min(transistor) < 0:
         fail(f"a level is missing: model {modelled}, transistors {transistor}")
+    print(f"The model's DC levels against the transistors' (dc_levels) at {sys.argv[3]}, made by model/compare.py.")
+    print()
     print("| level, % | transistors | model | model less transistors |")
     print("|---|---|---|---|")
     for percent, t, m in zip(PERCENTS, transistor, modelled):

@@ -33,6 +33,7 @@ FOLLOW_SETTLE = 2e-9            # after RST_CMP falls, before the held node's fo
 CUT_GUARD = 0.3e-9              # a CMP pulse must end this long before RST_CMP rises
 SLOPE_SPAN = 35e-9              # slope at a crossing: fit over the time before it
 SLOPE_GUARD = 2e-9
+SLOPE_LEAST = 6e-9              # shortest fit: a 0.05 V ramp of the smaller node at slow_cold lasts about 11 ns
 STEP_GUARD = 5e-9               # after a step of the bench current or a control edge
 BELOW_HELD = 0.2                # ramp this far below the held node: node capacitance
 ABOVE_HELD = 0.3                # at I_REF this far above a node held near 0 V: the comparator pair has settled
@@ -317,8 +318,9 @@ def crossing_event(core, release, rise, ibench):
     if not runs:
         fail(f"the ramp changes rate just before the crossing at {cross * 1e9:.2f} ns")
     begin = max(cross - SLOPE_SPAN, runs[0])
-    if cross - SLOPE_GUARD - begin < 10e-9:
-        fail(f"the ramp runs at one rate for less than 10 ns before the crossing at {cross * 1e9:.2f} ns")
+    if cross - SLOPE_GUARD - begin < SLOPE_LEAST:
+        fail(f"the ramp runs at one rate for less than {SLOPE_LEAST * 1e9:.0f} ns before the crossing "
+             f"at {cross * 1e9:.2f} ns")
     current = at(time, wave["iref"], cross)
     return {"sel": int(ramp == "c2"), "held": held, "level": at(time, wave[held], cross), "cross": cross,
             "delay": start - cross, "pulse": end - start, "fall": end, "residue": residue,

@@ -48,7 +48,7 @@ def main():
                                                                  f"+cycles={cycles}"])
             sndr, enob, spur = figures(model.analysis(folder, ["sndr", records, "--cycles", str(cycles)],
                                                       label + ".log"), ["sndr_db", "enob_bits", "spur_dbc"])
-            lines.append(f"| {cycles} | {100e3 * cycles / 4096:.1f} | {share} | {sndr} | {enob} | {spur} |")
+            lines.append(f"| {cycles} | {100 * cycles / 4096:.1f} | {share} | {sndr} | {enob} | {spur} |")
     print("\n".join(lines))
 
 

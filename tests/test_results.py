@@ -255,8 +255,8 @@ def check_flags_a_file_out_of_step():
 def gain_and_offset_of_known_codes():
     # 943 codes over 94 % of 1024 is 2.03 % short; the 3 % code's ideal is 30.72
     gain, offset = results.gain_and_offset(167, 1110)
-    assert abs(gain - (-2.0321)) < 1e-3 and abs(offset - 136.28) < 1e-9, (gain, offset)
-    gain, offset = results.gain_and_offset(30.72, 30.72 + 962.56)
+    assert abs(gain - (-2.0321)) < 1e-3 and abs(offset - (-6.72)) < 1e-9, (gain, offset)
+    gain, offset = results.gain_and_offset(173.72, 173.72 + 962.56)
     assert abs(gain) < 1e-12 and abs(offset) < 1e-12
     try:
         results.gain_and_offset(1110, 167)
@@ -267,7 +267,7 @@ def gain_and_offset_of_known_codes():
     with tempfile.TemporaryDirectory() as work:
         result, text = tables(work)
     assert "| gain error, % | -2.03 | +8.88 | -11.59 |" in text, text
-    assert "| offset of the 3 % code from its ideal 30.7, codes | +136.3 | +235.3 | +54.3 |" in text, text
+    assert "| offset of the 3 % code from its nominal 173.7, codes | -6.7 | +92.3 | -88.7 |" in text, text
 
 
 @case

@@ -19,6 +19,7 @@ RUNS = "build/signoff"
 
 SAMPLE_RATE = 100e3             # S/s: a 200-clock frame at 20 MHz
 SPAN_CODES = 1024               # ideal codes over the 0.40 to 0.90 V span
+SPAN_START = 143                # nominal code of 0.40 V, where I_OFS puts the span's bottom
 LEVELS = (3, 50, 97)            # dc_levels, percent of the span
 NETLISTS = ("schematic", "layout", "configured")
 
@@ -617,7 +618,7 @@ def gain_and_offset(low, high, low_percent=LEVELS[0], high_percent=LEVELS[-1]):
     ideal_span = (high_percent - low_percent) / 100 * SPAN_CODES
     if high <= low:
         raise Failure(f"the {high_percent} % code {high} is not above the {low_percent} % code {low}")
-    return 100 * ((high - low) / ideal_span - 1), low - low_percent / 100 * SPAN_CODES
+    return 100 * ((high - low) / ideal_span - 1), low - (SPAN_START + low_percent / 100 * SPAN_CODES)
 
 
 def levels_block(record, pending, target):
@@ -642,7 +643,8 @@ def levels_block(record, pending, target):
             f"| code span, {LEVELS[0]} to {LEVELS[-1]} % (ideal {ideal_span:.1f}) | "
             + " | ".join(number(codes[corner][-1] - codes[corner][0]) for corner in corners) + " |",
             "| gain error, % | " + " | ".join(f"{results[corner][0]:+.2f}" for corner in corners) + " |",
-            f"| offset of the {LEVELS[0]} % code from its ideal {LEVELS[0] / 100 * SPAN_CODES:.1f}, codes | "
+            f"| offset of the {LEVELS[0]} % code from its nominal "
+            f"{SPAN_START + LEVELS[0] / 100 * SPAN_CODES:.1f}, codes | "
             + " | ".join(f"{results[corner][1]:+.1f}" for corner in corners) + " |"]
 
 

@@ -57,9 +57,13 @@ which falls at the end of the third conversion there. C1 rose 98.2 to 98.9 /
 109.3 to 110.1 / 89.4 to 90.2 mV over the last 45 ns of each epsilon clock
 (I_REF x 45 ns / C1). wakeup's first codes after PD were 1110 and 167 at tt,
 1314 and 265 at slow_cold, and 943 and 93 at fast_hot, against settled 1110 /
-167, 1314 / 266 and 936 / 85. The noise row's terms at fast_hot are comparator
-0.99, I_REF 0.36 and I_IN path 0.23 (of which VSET 0.10) LSB rms; the
-comparator term counts every stage.
+167, 1314 / 266 and 936 / 85. In signoff sim of the noise deck on commit
+9d359df, the noise row's terms at fast_hot are comparator 0.99 (every stage
+counted), I_REF 0.25 and I_IN path 0.23 (of which VSET 0.10) LSB rms. The
+I_REF term weights the white noise by the conversion's own windows, 2 + 4 I_IN
+/ I_REF clocks and about 3 for the stages, and takes the noise below 1 MHz as
+the code times its relative size; the resets' kT/C, 0.20 LSB at fast_hot, is
+printed beside the row and carried by the model.
 
 ### The drawn core
 

@@ -129,6 +129,17 @@ Icarus).
   at tt beside its former deck: 17.7 against 17.6 minutes), so they were not
   taken. The conversions hold at least 97 % of the decks' time, and each is
   needed by a row of its own deck.
+- **Voltage tolerance and device bypass saved no time points (CPU attempt 5,
+  W9).** One conversion of core_levels at tt (5.3 us, scratch copy with
+  rusage): 21,242 accepted and 7,186 rejected time points, 85,773 Newton
+  iterations, 83 % of the time in loading the devices. vntol 1e-5 and 3e-6
+  gave 21,243 and 21,225 accepted points and the same code (180); bypass=1 the
+  same 85,773 iterations, in 235 s against 269 s for the reference run beside
+  other work, a difference that one run each can't separate from the
+  machine's load. Not taken. With the model's 27 runs of about 1.8 CPU
+  minutes and the agreement's three conversions, the sign-off run holds about
+  40 whole-circuit conversions of 3.5 CPU minutes each, which the rows of the
+  specification and the project's own rows each need.
 - **The extracted core cost 30 to 50 % more CPU than its schematic.** Magic
   extracts each finger of a multi-finger transistor as a device: 283
   transistors against 194. Fix: tools/merge_fingers.py merges fingers with the
