@@ -99,6 +99,7 @@ test-scripts:
 	python3 tests/test_model_analysis.py
 	python3 tests/test_results.py
 	python3 tests/test_model_parameters.py
+	python3 tools/results.py tables --check README.md doc/datasheet.md
 
 # SIGN-OFF
 signoff: all
@@ -126,7 +127,7 @@ test: all test-logic test-scripts
 # RUN names the sign-off run left in build/signoff/, for example
 # make results RUN="clean-clone CI of commit abc1234"
 .PHONY: record tables tables-check plots results
-MODEL_RUN := build/signoff/konslopeadc/spec/model/fast_hot
+MODEL_RUN := build/signoff/konslopeadc/spec/model/tt
 
 record:
 	@test -n "$(RUN)" || { echo 'make record RUN="name of the run"'; exit 1; }

@@ -222,7 +222,7 @@ far. Open rows are listed in signoff/pending.
      - major
      - later comparator stages quieted; the noise law written with three recorded attempts
      - cmp_noise and noise at every corner; the model's SNDR at fast_hot
-     - not yet built: open in signoff/pending (noise, comparator_noise, sndr)
+     - the model's SNDR 50.5 / 52.0 / 49.0 dB at tt / slow_cold / fast_hot and the noise row 0.87 / 0.68 / 1.04 LSB (clean-clone CI of commit 9d359df), with the comparator's 111 uV a comparison the largest term; the later stages are not yet quieted: open (noise, comparator_noise, sndr)
    * - W8
      - the power split leaves no margin, and the flow synthesised its own netlist, not the power bench's
      - major
@@ -234,7 +234,7 @@ far. Open rows are listed in signoff/pending.
      - major
      - the flow (1.7 minutes at build time) and the gate-level test (1.1 minutes) came in without a cut; the whole circuit's sign-off runs on every core beside the core's, so that convert starts in the first wave; tails, waits, solver and step limit were counted and tried (doc/failures.md, CPU attempt 4)
      - the clean-clone .ci/run, each deck's CPU minutes
-     - clean-clone .ci/run of commit f0cb9fc: 31.7 minutes on 8 cores and 179.6 CPU minutes; of 2b526a8: 33.7 minutes and 169.4 CPU minutes; both with two more ngspice runs on the machine for about half the time; no run was held to two cores: open (cpu_time)
+     - clean-clone .ci/run of commit 3f1d16f, with the model, its fault and the agreement run: 60.6 minutes on 8 cores and 336 CPU minutes (of f0cb9fc, before them: 31.7 minutes and 179.6 CPU minutes); each run's minutes in the README; no run was held to two cores: open (cpu_time)
    * - W10
      - the reset switches are sg13_hv_nmos, where every block must be sg13_lv
      - major

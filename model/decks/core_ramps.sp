@@ -8,9 +8,10 @@ konslopeadc model: held-node leakage, reset injection, C1, coupling and CMP timi
 * 0.3 V above it. Last, C1 ramps up through C2 with the comparator released:
 * I_REF for 90 ns well below C2, four times I_REF, then I_REF again for the
 * 45 ns before the crossing. The crossings deck times its controls from this
-* crossing. RST_CMP rises after the CMP pulse at every corner, before the
-* comparator can fire again. cnode1 and cnode2, from the caps deck, only set
-* the levels.
+* crossing. RST_CMP rises 40.5 ns after the predicted crossing: after the CMP
+* pulse at every corner, even a crossing some ns late at slow_cold (delay and
+* pulse 35.5 ns there), and before the comparator can fire again (44 ns at
+* fast_hot). cnode1 and cnode2, from the caps deck, only set the levels.
 .param hold = 0.28 fast = 0.12 high = 0.45
 .param boost = 4 tedge = 3n tslow = 90n tapproach = 45n
 .param s1 = {ibench/cnode1} s2 = {ibench/cnode2}
@@ -22,7 +23,7 @@ konslopeadc model: held-node leakage, reset injection, C1, coupling and CMP timi
 .param ts2 = {tb2 + (high - fast)/s2}
 .param dcal = {ts2 + tslow + (high/s1 - tslow - tapproach)/boost}
 .param ccal = {dcal + tapproach}
-.param tstop = {ccal + 41n}
+.param tstop = {ccal + 46n}
 
 * SUPPLY
 VDDA vdda 0 {vdd}
@@ -62,7 +63,7 @@ VR1 rst1 0 pwl(0 0 {thold} 0 {thold+0.1n} {vddd} {trelease} {vddd} {trelease+0.1
 VR2 rst2 0 pwl(0 0 {thold} 0 {thold+0.1n} {vddd} {trelease} {vddd} {trelease+0.1n} 0)
 VREF ref_on 0 pwl(0 0 {ta} 0 {ta+0.1n} {vddd})
 VSEL sel 0 pwl(0 0 {ts1} 0 {ts1+0.1n} {vddd} {ts2} {vddd} {ts2+0.1n} 0)
-VRC rst_cmp 0 pwl(0 {vddd} {ts2} {vddd} {ts2+0.1n} 0 {ccal+37.5n} 0 {ccal+37.6n} {vddd})
+VRC rst_cmp 0 pwl(0 {vddd} {ts2} {vddd} {ts2+0.1n} 0 {ccal+40.5n} 0 {ccal+40.6n} {vddd})
 
 .options method=gear reltol=1e-4
 .tran 10n {tstop}

@@ -279,17 +279,31 @@ Icarus).
   build/model/NAME from model/NAME.sv, and the bench's file was bench.sv, so
   make found no rule and kept the first binary. Fix: the file is
   model_bench.sv, after its module.
+- **The model bench crashed on a C2 a unit short (fault_model, clean-clone
+  runs of 9d359df and 3f1d16f).** The core decks timed every ramp from one
+  node capacitance, so C2's ramps ran a quarter early and the crossings deck
+  found no crossing in its window. Fix: a short caps deck measures C1 and C2
+  first and each ramp is timed with its own node. At slow_cold the 0.05 V
+  crossing of the smaller C2 then left 9.2 ns of one-rate ramp against the
+  10 ns the slope fit asked for (now 6 ns), and in one mismatch sample the
+  calibration crossing came 3 ns late, so its CMP pulse outlasted RST_CMP at
+  37.5 ns after the predicted crossing; RST_CMP now rises at 40.5 ns, still
+  before the comparator can fire again at fast_hot (44 ns). The fault then
+  gave 73 to 299 missing codes in every sample tried at the three corners
+  (signoff sim of the patched copy, two samples a corner).
 - **Model and transistors disagree by 8 LSB at the 3 % level (agreement,
   tt).** The extracted core alone, fed 2048-code ideal currents by bench
   sources (core_levels at tt), converts 173.7 / 655.0 / 1136.3 to 180 / 660 /
   1139, and the model with the same core parameters to 173 / 655 / 1136. The
   core transient of the model bench shows the comparator's input pair moving
   the nodes far more than the plates' 5.6 fF: a CMP pulse that resets the held
-  node from a level L takes the ramping node down by 0.55 mV + 6.1 mV/V x L,
-  and a held node rises by 0.33 mV + 6.6 mV/V of the ramp that approaches it
-  (tt). Attempts on the model, each with the tt parameters of the same
-  model-bench run, against the transistors' 167 / 639 / 1110 (whole circuit)
-  and 180 / 660 / 1139 (core alone):
+  node from a level L takes the ramping node down by 0.50 mV + 6.2 mV/V x L,
+  and a held node rises by 0.45 mV + 6.6 mV/V of the ramp that approaches it
+  (tt, clean-clone CI of commit 9d359df). Attempts on the model, each with
+  the tt parameters of one earlier signoff sim of the model bench (kick 0.55
+  mV + 6.1 mV/V, follow 0.33 mV + 6.6 mV/V, fitted on its core transient),
+  against the transistors' 167 / 639 / 1110 (whole circuit) and 180 / 660 /
+  1139 (core alone):
   1. the plates' coupling alone: 159 / 635 / 1112 and 173 / 655 / 1136;
   2. the reset kick as measured: 166 / 645 / 1125 and 180 / 665 / 1149;
   3. the kick and the follow as measured: 166 / 651 / 1132 and 181 / 668 /

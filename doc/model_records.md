@@ -1,4 +1,4 @@
-The model's DC levels against the transistors' (dc_levels) at slow_cold, made by model/compare.py.
+The model's DC levels against the transistors' (dc_levels) at slow_cold (make model-records on commit 3f1d16f), made by model/compare.py.
 
 | level, % | transistors | model | model less transistors |
 |---|---|---|---|
@@ -8,18 +8,18 @@ The model's DC levels against the transistors' (dc_levels) at slow_cold, made by
 
 Mid code from the end-point line: transistors +1.84 LSB, model +0.00 LSB.
 
-Records of the model with the block parameters of fast_hot, made by model/records.py.
+Records of the model with the block parameters of fast_hot (make model-records on commit 3f1d16f), made by model/records.py.
 
 Ramp of 65536 conversions from 0.39 to 0.91 V, noise off: largest DNL 0.451 LSB at code 752, 0 missing codes.
 
 | cycles in 4096 | input, kHz | amplitude, share of full scale | SNDR, dB | ENOB | largest spur, dBc |
 |---|---|---|---|---|---|
-| 127 | 3.1 | 0.9 | 49.083 | 7.861 | -69.954 |
-| 127 | 3.1 | 0.5 | 44.035 | 7.022 | -67.214 |
-| 127 | 3.1 | 0.1 | 30.046 | 4.699 | -53.025 |
-| 1021 | 24.9 | 0.9 | 49.036 | 7.853 | -68.999 |
-| 1021 | 24.9 | 0.5 | 43.930 | 7.005 | -65.814 |
-| 1021 | 24.9 | 0.1 | 30.063 | 4.701 | -52.692 |
-| 2039 | 49.8 | 0.9 | 49.070 | 7.859 | -70.140 |
-| 2039 | 49.8 | 0.5 | 43.989 | 7.015 | -66.410 |
-| 2039 | 49.8 | 0.1 | 30.064 | 4.702 | -52.117 |
+| 127 | 3.1 | 0.9 | 48.992 | 7.846 | -68.745 |
+| 127 | 3.1 | 0.5 | 44.144 | 7.041 | -66.549 |
+| 127 | 3.1 | 0.1 | 30.098 | 4.707 | -53.302 |
+| 1021 | 24.9 | 0.9 | 49.012 | 7.849 | -68.451 |
+| 1021 | 24.9 | 0.5 | 44.028 | 7.021 | -66.459 |
+| 1021 | 24.9 | 0.1 | 30.003 | 4.691 | -52.571 |
+| 2039 | 49.8 | 0.9 | 49.039 | 7.854 | -70.056 |
+| 2039 | 49.8 | 0.5 | 44.049 | 7.025 | -67.237 |
+| 2039 | 49.8 | 0.1 | 30.157 | 4.717 | -52.685 |
