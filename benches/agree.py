@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The three DC levels on transistors and in the model at the same corner, and their largest difference."""
 import os
-import re
 import subprocess
 import sys
 
@@ -10,6 +9,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import codes  # noqa: E402
+import power  # noqa: E402
 import run as model  # noqa: E402
 
 DECK = os.path.join(HERE, "agree.sp")
@@ -22,42 +22,10 @@ def fail(message):
 
 # TRANSISTOR RUN
 
-def inline(path):
-    lines = []
-    with open(path) as handle:
-        for line in handle.read().splitlines():
-            include = re.match(r"\s*\.include\s+\"?([^\s\"]+)", line, re.I)
-            if include:
-                lines += inline(os.path.join(os.path.dirname(path), include.group(1)))
-            else:
-                lines.append(line.replace("$ROOT", ROOT))
-    return lines
-
-
-def supplied(netlist):
-    with open(netlist) as handle:
-        return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(), re.M | re.I)}
-
-
-def whole_deck(header, netlist):
-    """The deck with the run's models and cells in place of its own copies."""
-    title, *body = inline(DECK)
-    names, kept, skipping = supplied(netlist), [], False
-    for line in body:
-        fields = line.split()
-        if fields and fields[0].lower() == ".subckt" and fields[1].lower() in names:
-            skipping = True
-        if not skipping:
-            kept.append(line)
-        if skipping and fields and fields[0].lower() == ".ends":
-            skipping = False
-    return "\n".join([title, f".include {header}", f".include {netlist}"] + kept) + "\n"
-
-
 def transistor_codes(folder, header, netlist):
     path = os.path.join(folder, "agree.sp")
     with open(path, "w") as handle:
-        handle.write(whole_deck(header, netlist))
+        handle.write(power.whole_deck(header, netlist, DECK))
     with open(os.path.join(folder, "agree.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:

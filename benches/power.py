@@ -66,10 +66,10 @@ def without_subcircuits(lines, names):
     return kept
 
 
-def whole_deck(header, netlist):
-    """The power deck on the corner's models, with the cells that the run supplies."""
+def whole_deck(header, netlist, deck=DECK):
+    """A whole-circuit deck on the corner's models, with the cells that the run supplies."""
     supplied = {m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", read(netlist), re.M | re.I)}
-    title, *body = inline(DECK)
+    title, *body = inline(deck)
     body = without_subcircuits(body, supplied)
     return "\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n"
 
