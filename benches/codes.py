@@ -132,13 +132,17 @@ def wake_figures(found, falls, rises):
     codes_per_lsb = (settled[high] - settled[low]) / ((high - low) / 100.0 * 1024)
     out["codes_per_lsb"] = round(codes_per_lsb, 4)
     times = []
+    seen = {}
     for fall in falls:
         after = [entry for entry in found if entry[0] > fall and not entry[2]]
         if not after:
             times.append(None)
             continue
         percent = next((p for p in LEVELS["wakeup"] if abs(after[0][3] - level_volts(p)) < LEVEL_TOLERANCE), None)
-        out[f"code_first_{percent:02d}" if percent is not None else "code_first_unknown"] = after[0][1]
+        # a second wake at the same level gets its own names
+        seen[percent] = seen.get(percent, 0) + 1
+        tag = (f"{percent:02d}" if percent is not None else "unknown") + (f"_{seen[percent]}" if seen[percent] > 1 else "")
+        out[f"code_first_{tag}"] = after[0][1]
         wake = None
         if percent is not None:
             for entry in after:
@@ -147,7 +151,7 @@ def wake_figures(found, falls, rises):
                     break
         times.append(wake)
         if percent is not None:
-            out[f"wake_{percent:02d}_us"] = round(wake * 1e6, 3) if wake is not None else 999
+            out[f"wake_{tag}_us"] = round(wake * 1e6, 3) if wake is not None else 999
     out["wake_us"] = max(round(t * 1e6, 3) if t is not None else 999 for t in times)
     in_pd = 0
     for rise in rises:

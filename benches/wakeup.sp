@@ -1,6 +1,10 @@
 konslopeadc wakeup: first codes after power-down at 97 and 3 % of the span, against settled codes
 .include whole.inc
 
+* IREF SINK CAPACITANCE
+* A sink's drain and its route to the macro
+CIREFB iref 0 0.5p
+
 * SEQUENCE
 * 0.1 us: PD falls with EN high, the first code at 97 % follows (a wake from
 * the powered-down operating point). The clock then stops for 60 us while
@@ -9,12 +13,15 @@ konslopeadc wakeup: first codes after power-down at 97 and 3 % of the span, agai
 * 1.2 us in; PD stays high for 60 us with the clock stopped, so the filters
 * discharge, and falls again at 131.01 us with EN, for the first code at 3 %.
 * A last conversion at 3 % after another 60 us wait is the settled one.
-* The clock runs in four bursts around the conversions.
+* PD then rises for 1 us and falls at 202.5 us, for a first code at 3 %
+* after a short power-down. The clock runs in four bursts around the
+* conversions.
 Xclock1 clk_1 0 clock_burst np=111
 Xclock2 clk_2 clk_1 clock_burst td=65u np=119
 Xclock3 clk_3 clk_2 clock_burst td=131u np=110
 Xclock4 clk_src clk_3 clock_burst td=196u
-VPD pd_src 0 pwl(0 {vddd} 100n {vddd} 101n 0 70.91u 0 70.911u {vddd} 131.01u {vddd} 131.011u 0)
+VPD pd_src 0 pwl(0 {vddd} 100n {vddd} 101n 0 70.91u 0 70.911u {vddd} 131.01u {vddd} 131.011u 0
++ 201.5u 0 201.501u {vddd} 202.5u {vddd} 202.501u 0)
 VEN en_src 0 pwl(0 {vddd} 4.91u {vddd} 4.911u 0 65.11u 0 65.111u {vddd}
 + 69.51u {vddd} 69.511u 0 69.71u 0 69.711u {vddd}
 + 70.91u {vddd} 70.911u 0 131.01u 0 131.011u {vddd}
@@ -27,7 +34,7 @@ VVIN vin_src 0 pwl(0 0.885 69.21u 0.885 69.211u 0.415)
 .options method=gear reltol=1e-4 itl1=1000 itl6=200 rshunt=1e13
 .save v(valid) v(ovr) v(vin) v(en) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 + v(pd) v(xtop.vset) v(in_on)
-.tran 50n 200.9u
+.tran 50n 208.5u
 .control
 set num_threads=1
 run

@@ -5,7 +5,8 @@ The plan was reviewed by reading before any circuit existed: the first round fou
 R1 to R12, the second S1 to S4. The landed whole circuit was then read against the
 plan and the specification, which found V1 to V11. The drawn core and the logic
 were then run at gate level with the kit's delays and the noise worked through
-the sequence, which found W1 to W12. Each row names the run or test
+the sequence, which found W1 to W12, and a wake-up run with capacitance on the
+IREF pin found P1. Each row names the run or test
 that shows the case handled and its result on the schematic at the corners run so
 far. Open rows are listed in signoff/pending.
 
@@ -90,7 +91,7 @@ far. Open rows are listed in signoff/pending.
      - major
      - R-C filter bypassed for 16 clocks after PD falls
      - wakeup deck, every corner; VSET term of the noise deck
-     - 4.25 / 4.19 us at tt / slow_cold; at fast_hot the first codes are 948 and 95 against the settled 941 and 87, with VSET 3.6 and 3.9 mV low at the first samples: open (V1)
+     - 4.70 / 4.65 us at tt / slow_cold with 0.5 pF on IREF; at fast_hot the first codes are 921 and 68 against the settled 931 and 80: open (V1)
    * - S1
      - the fourth-edge cut-off saturated in-span codes at slow_cold (threshold 512 (3 - D/T))
      - major
@@ -100,9 +101,9 @@ far. Open rows are listed in signoff/pending.
    * - S2
      - bypassing the filter resistor still charges the filter capacitor through R_set
      - major
-     - a 17-cell fast-charge leg into R_set/17 during BYP
+     - a 30-cell fast-charge leg into R_set/30 during BYP, its gates joined to G only then
      - mirror_match deck (vset_wake_abs_mv), every corner and eight mismatch samples at tt
-     - 0.15 / 0.45 / 2.46 mV at tt / slow_cold / fast_hot, eight samples at tt 0.05 to 2.35 mV, against 0.5: open (V1)
+     - 0.40 / -0.31 / 3.61 mV at tt / slow_cold / fast_hot, eight samples at tt -2.05 to 2.16 mV, against 0.5: open (V1)
    * - S3
      - I_REF noise left out the input leg, multiplied by the x6 mirror
      - major
@@ -118,9 +119,9 @@ far. Open rows are listed in signoff/pending.
    * - V1
      - VSET 1.2 / 2.3 / 6.4 mV off at the first sample; the 16 pF filter settles through 474 kohm (7.6 us), and its noise needs tau I_set >= (1 + 2 VSET / V_deg) VSET kT / sigma^2
      - major
-     - fast-charge switch made smaller (it leaked 18.7 nA through R_F at fast_hot); boost at 50 uA while BYP only; gate filter 330 kohm and 15 pF so the cells' gate leakage drops below 0.3 mV; thirteen attempts in doc/failures.md
+     - fast-charge switch made smaller (it leaked 18.7 nA through R_F at fast_hot); boost at 50 uA while BYP only; gate filter 330 kohm and 15 pF so the cells' gate leakage drops below 0.3 mV; 30-cell fast leg (P1); attempts in doc/failures.md
      - mirror_match at every corner and with eight seeds at tt; wakeup at every corner, first codes at 97 and 3 % against settled ones
-     - mirror_match 0.15 / 0.45 / -2.46 mV, eight samples at tt 0.05 to 2.35 mV (sigma 0.74 mV), against 0.5: open; wakeup with the drawn core met at tt and slow_cold (4.70, 4.85 us), missed at fast_hot (8 and 9 LSB)
+     - mirror_match 0.40 / -0.31 / 3.61 mV, eight samples at tt -2.05 to 2.16 mV (sigma 1.46 mV), against 0.5: open; wakeup with the drawn core and 0.5 pF on IREF met at tt and slow_cold (4.70, 4.65 us), missed at fast_hot (first codes 10 and 12 low)
    * - V2
      - dc_levels converts in the first three frames after PD, so a fast-leg offset e puts the mid code e/4 off the line
      - major
@@ -253,4 +254,10 @@ far. Open rows are listed in signoff/pending.
      - a settling aid whose first-sample error does not depend on matching
      - wakeup and mirror_match at every corner
      - open in signoff/pending (wakeup, vset_first_sample)
+   * - P1
+     - 0.5 pF on IREF: VSET woke 10 mV high
+     - major
+     - pin held at VDDA 20 ns after PD; 30-cell fast leg
+     - wakeup deck, every corner, short PD too
+     - met at tt, slow_cold; fast_hot open (W12)
 

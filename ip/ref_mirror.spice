@@ -66,14 +66,14 @@ XRIN VDDA sIN VSSA rppd w=1u l=128u b=0
 XMIN din G sIN VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; unit: 5 uA, 0.17 V across its rppd
 XMINC x VCB din VDDA sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; input drain held like the I_OFS and VSET legs
 XMINS x PDB IREF VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMXPU x PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMXPU x PDBD VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; also the pin's precharge; long, as its leakage is input current
 XMFOL VDDA XF G VSSA sg13_lv_nmos w=80u l=0.5u ng=1 as=27.2p ad=27.2p ps=160.7u pd=160.7u  ; closes the diode loop; wide for a low Vgs
 XRSN G sn VSSA rppd w=0.5u l=480u b=0  ; follower sink, 2 uA
 XMSNS sn PDB VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRSB G sb VSSA rppd w=1u l=45u b=0  ; boost sink, 50 uA while BYP
 XMSBS sb BYP VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCX x VSSA cap_cmim w=10u l=10u  ; keeps the pin node the dominant pole
-XMINK IREF PD VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pin clamp in power-down
+XMINK IREF PD VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pin clamp in power-down; long, as its leakage is input current
 XMGPU G PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * GATE FILTER
@@ -173,49 +173,107 @@ XRF vraw VSET VSSA rppd w=0.5u l=640u b=0  ; with XCF: pole near 21 kHz
 XCF VSET VSSA cap_cmim w=103u l=103u  ; 16 pF, sets kT/C
 
 * VSET FAST CHARGE
-* While BYP is high, 17 unit cells drive R_set/17 and charge XCF through
+* While BYP is high, 30 unit cells drive R_set/30 and charge XCF through
 * a transmission gate. Their mismatch to the VSET cell sets VSET's error
 * at the first sample, because XRF and XCF then take over at 7.5 us.
 * The gate's leakage at fast_hot flows through XRF once BYP falls, so its
 * NMOS is narrow and its PMOS long.
-XMFTS tfast BYPB VDDA VDDA sg13_lv_pmos w=170u l=0.13u ng=17 as=57.8p ad=57.8p ps=340.7u pd=340.7u  ; top switch; XMSTS matches its drop
+* With fewer cells XCF is still short of its level when BYP falls, and with
+* more it takes on the offset that the boost leaves on G. The cells' gates
+* join G only while BYP is high: otherwise their capacitance on the
+* follower's output would take the loop's phase margin at slow_cold.
+XMGBN G BYP GB VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMGBP G BYPB GB VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMGBU GB BYP VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; cells off
+XMFTS tfast BYPB VDDA VDDA sg13_lv_pmos w=300u l=0.13u ng=30 as=102p ad=102p ps=600.7u pd=600.7u  ; top switch; XMSTS matches its drop
 XRF1 tfast sF1 VSSA rppd w=1u l=128u b=0
-XMF1 dfast G sF1 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF1 dfast GB sF1 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRF2 tfast sF2 VSSA rppd w=1u l=128u b=0
-XMF2 dfast G sF2 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF2 dfast GB sF2 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRF3 tfast sF3 VSSA rppd w=1u l=128u b=0
-XMF3 dfast G sF3 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF3 dfast GB sF3 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRF4 tfast sF4 VSSA rppd w=1u l=128u b=0
-XMF4 dfast G sF4 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF4 dfast GB sF4 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRF5 tfast sF5 VSSA rppd w=1u l=128u b=0
-XMF5 dfast G sF5 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF5 dfast GB sF5 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRF6 tfast sF6 VSSA rppd w=1u l=128u b=0
-XMF6 dfast G sF6 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF6 dfast GB sF6 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRF7 tfast sF7 VSSA rppd w=1u l=128u b=0
-XMF7 dfast G sF7 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF7 dfast GB sF7 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRF8 tfast sF8 VSSA rppd w=1u l=128u b=0
-XMF8 dfast G sF8 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF8 dfast GB sF8 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRF9 tfast sF9 VSSA rppd w=1u l=128u b=0
-XMF9 dfast G sF9 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF9 dfast GB sF9 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRF10 tfast sF10 VSSA rppd w=1u l=128u b=0
-XMF10 dfast G sF10 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF10 dfast GB sF10 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRF11 tfast sF11 VSSA rppd w=1u l=128u b=0
-XMF11 dfast G sF11 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF11 dfast GB sF11 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRF12 tfast sF12 VSSA rppd w=1u l=128u b=0
-XMF12 dfast G sF12 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF12 dfast GB sF12 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRF13 tfast sF13 VSSA rppd w=1u l=128u b=0
-XMF13 dfast G sF13 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF13 dfast GB sF13 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRF14 tfast sF14 VSSA rppd w=1u l=128u b=0
-XMF14 dfast G sF14 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF14 dfast GB sF14 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRF15 tfast sF15 VSSA rppd w=1u l=128u b=0
-XMF15 dfast G sF15 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF15 dfast GB sF15 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRF16 tfast sF16 VSSA rppd w=1u l=128u b=0
-XMF16 dfast G sF16 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF16 dfast GB sF16 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRF17 tfast sF17 VSSA rppd w=1u l=128u b=0
-XMF17 dfast G sF17 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMFC vfast VCB dfast VDDA sg13_lv_pmos w=136u l=0.5u ng=17 as=46.24p ad=46.24p ps=272.7u pd=272.7u  ; 17 fingers of XMSC
-XRFA1 vfast rfa VSSA rppd w=1u l=16u b=0  ; R_set/17 from two of its units
-XRFA2 rfa VSSA VSSA rppd w=1u l=16u b=0
+XMF17 dfast GB sF17 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF18 tfast sF18 VSSA rppd w=1u l=128u b=0
+XMF18 dfast GB sF18 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF19 tfast sF19 VSSA rppd w=1u l=128u b=0
+XMF19 dfast GB sF19 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF20 tfast sF20 VSSA rppd w=1u l=128u b=0
+XMF20 dfast GB sF20 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF21 tfast sF21 VSSA rppd w=1u l=128u b=0
+XMF21 dfast GB sF21 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF22 tfast sF22 VSSA rppd w=1u l=128u b=0
+XMF22 dfast GB sF22 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF23 tfast sF23 VSSA rppd w=1u l=128u b=0
+XMF23 dfast GB sF23 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF24 tfast sF24 VSSA rppd w=1u l=128u b=0
+XMF24 dfast GB sF24 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF25 tfast sF25 VSSA rppd w=1u l=128u b=0
+XMF25 dfast GB sF25 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF26 tfast sF26 VSSA rppd w=1u l=128u b=0
+XMF26 dfast GB sF26 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF27 tfast sF27 VSSA rppd w=1u l=128u b=0
+XMF27 dfast GB sF27 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF28 tfast sF28 VSSA rppd w=1u l=128u b=0
+XMF28 dfast GB sF28 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF29 tfast sF29 VSSA rppd w=1u l=128u b=0
+XMF29 dfast GB sF29 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRF30 tfast sF30 VSSA rppd w=1u l=128u b=0
+XMF30 dfast GB sF30 VDDA sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMFC vfast VCB dfast VDDA sg13_lv_pmos w=240u l=0.5u ng=30 as=81.6p ad=81.6p ps=480.7u pd=480.7u  ; 30 fingers of XMSC
+XRFA1 vfast rfa1 VSSA rppd w=1u l=18.133u b=0  ; R_set/30 from 4 x 4 units, each 34/30 of a chain unit, for matching
+XRFA2 vfast rfa1 VSSA rppd w=1u l=18.133u b=0
+XRFA3 vfast rfa1 VSSA rppd w=1u l=18.133u b=0
+XRFA4 vfast rfa1 VSSA rppd w=1u l=18.133u b=0
+XRFA5 rfa1 rfa2 VSSA rppd w=1u l=18.133u b=0
+XRFA6 rfa1 rfa2 VSSA rppd w=1u l=18.133u b=0
+XRFA7 rfa1 rfa2 VSSA rppd w=1u l=18.133u b=0
+XRFA8 rfa1 rfa2 VSSA rppd w=1u l=18.133u b=0
+XRFA9 rfa2 rfa3 VSSA rppd w=1u l=18.133u b=0
+XRFA10 rfa2 rfa3 VSSA rppd w=1u l=18.133u b=0
+XRFA11 rfa2 rfa3 VSSA rppd w=1u l=18.133u b=0
+XRFA12 rfa2 rfa3 VSSA rppd w=1u l=18.133u b=0
+XRFA13 rfa3 VSSA VSSA rppd w=1u l=18.133u b=0
+XRFA14 rfa3 VSSA VSSA rppd w=1u l=18.133u b=0
+XRFA15 rfa3 VSSA VSSA rppd w=1u l=18.133u b=0
+XRFA16 rfa3 VSSA VSSA rppd w=1u l=18.133u b=0
 XMFTN vfast BYP VSET VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMFTP vfast BYPB VSET VDDA sg13_lv_pmos w=16u l=0.3u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; carries the charge at slow_cold
+
+* PIN PRECHARGE
+* XMXPU holds x, and through XMINS the pin, at VDDA for about 20 ns after
+* PD falls. The loop then wakes from above whatever the pin's capacitance,
+* instead of taking the pin's charge from x while G runs low.
+XRPD PDB pdr VSSA rppd w=0.5u l=190u b=0  ; 100 kohm
+XCPD pdr VSSA cap_cmim w=14u l=14u  ; 0.3 pF
+XMPR1P pdrb pdr VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPR1N pdrb pdr VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPR2P PDBD pdrb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPR2N PDBD pdrb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends ref_mirror_core

@@ -188,6 +188,22 @@ def tolerance_follows_the_runs_own_code_step():
 
 
 @case
+def second_wake_at_one_level_is_judged_on_its_own():
+    # PD high again from 201.5 to 202.5 us: the first 3 % code after it is 4 codes off
+    edges = EDGES + [201.5e-6, 202.5e-6]
+    found = [(4.4e-6, 1110, 0, level(97)), (68.5e-6, 1110, 0, level(97)),
+             (135.2e-6, 150, 0, level(3)), (199.5e-6, 150, 0, level(3)), (206.9e-6, 146, 0, level(3))]
+    status, values = run_wakeup(found, edges, stop=215e-6)
+    assert status == 0 and values["code_settled_03"] == 150, values
+    assert abs(values["wake_03_us"] - 4.2) < 0.01 and values["code_first_03_2"] == 146, values
+    assert values["wake_03_2_us"] == 999 and values["wake_us"] == 999, values
+    for first in (149, 151):
+        found[-1] = (206.9e-6, first, 0, level(3))
+        status, values = run_wakeup(found, edges, stop=215e-6)
+        assert abs(values["wake_03_2_us"] - 4.4) < 0.01 and values["wake_us"] == values["wake_03_2_us"], values
+
+
+@case
 def strobe_while_powered_down_is_not_dropped():
     found = [(4.4e-6, 1110, 0, level(97)), (68.5e-6, 1110, 0, level(97)), (72.0e-6, 140, 0, level(3)),
              (135.2e-6, 150, 0, level(3)), (199.5e-6, 150, 0, level(3))]

@@ -94,11 +94,11 @@ Open items (signoff/pending):
 1. `konslopeadc:spec:noise`: 0.87 / 0.68 / 1.04 LSB rms at tt / slow_cold / fast_hot against 0.4 (clean-clone CI of commit 9d359df): comparator 111 uV a comparison (0.81 / 0.63 / 0.99 LSB), I_REF 0.23 / 0.21 / 0.25 with its windows weighted by the sequence (review case W6), I_IN path 0.20 / 0.17 / 0.23. The comparator needs about three times its current for 25 uV (four attempts in doc/failures.md); the deck composes the blocks from their schematics (noise_extracted)
 2. `konslopeadc:spec:sndr`: 50.5 / 52.0 / 49.0 dB at tt / slow_cold / fast_hot (model, clean-clone CI of commit 9d359df) against 52: the comparator's 111 uV a comparison sets the noise floor (comparator_noise below, review case W7); quantisation, the currents and the resets alone leave about 56 dB
 3. `konslopeadc:spec:dnl`: 0.834 LSB at slow_cold, mismatch sample 2, against 0.8 (model, clean-clone CI of commit 3f1d16f; the twelve samples read 0.31 to 0.83, the nominal models 0.84 at slow_cold): the sweep gives about 5.5 records a code at slow_cold, so one record more or less moves a code's DNL by 0.18 LSB; no attempt yet on the model's sweep or on what sets the slow_cold DNL
-4. `konslopeadc:spec:wakeup`: fast_hot: the first codes after PD are 943 and 93 against the settled 936 and 85 (8 and 9 LSB), because VSET is 3.6 and 3.9 mV low at the first samples; tt 4.70 us, slow_cold 4.85 us with the drawn core. Thirteen attempts on the reference mirror are in doc/failures.md (review case V1)
+4. `konslopeadc:spec:wakeup`: fast_hot, with 0.5 pF on IREF: the first codes after PD are 921 and 68, and 66 after a 1 us power-down, against the settled 931 and 80 (11 to 16 LSB); VSET is 1.6 mV high at the first samples and I_REF is still off after the boost edges, whose 0.12 V step on the input drain the pin's capacitance follows; tt 4.70 us, slow_cold 4.65 us with the drawn core. Attempts on the reference mirror are in doc/failures.md (review cases V1 and P1)
 5. `konslopeadc:spec:agreement`: 8.2 LSB at the 3 % level (agree, tt: transistors 167 / 639 / 1110, model 159 / 636 / 1112): the extracted core alone converts exact currents about 7 codes high at the bottom of the span, which no block parameter explains; three model attempts in doc/failures.md (Real-number model)
 6. `konslopeadc:spec:inject_diff_sigma`: 37.6 uV sigma of eight samples at tt against 20 uV (core_match): threshold mismatch of the thick-oxide reset switches and their dummies; it is a level difference that the alternation cancels, so the bound set before the run is under review
-7. `konslopeadc:spec:vset_first_sample`: fast_hot: VSET 2.46 mV from its settled value at the first sample (0.15 / 0.45 mV at tt / slow_cold) against 0.5 (mirror_match): the boosted gate line sits 0.66 mV low there and the fast leg passes it on about three times (review case V1)
-8. `konslopeadc:spec:vset_first_sample_mismatch`: eight samples at tt: 0.05 to 2.35 mV, sigma 0.74 mV, against 0.5: the 17-cell fast leg's mismatch to the single VSET cell (review case V1)
+7. `konslopeadc:spec:vset_first_sample`: fast_hot: VSET 3.61 mV from its settled value at the first sample (0.40 / 0.31 mV at tt / slow_cold) against 0.5 (mirror_match): the fast leg settles to the boosted gate line, which sits 0.7 mV low there, and passes that on about three times (review case V1)
+8. `konslopeadc:spec:vset_first_sample_mismatch`: eight samples at tt: -2.05 to 2.16 mV, sigma 1.46 mV, against 0.5: the 30-cell fast leg's mismatch to the single VSET cell (review case V1)
 <!-- results:end -->
 
 In the clean-clone run of commit 5a9f669, whose circuit this revision keeps,
@@ -206,22 +206,23 @@ same bench (doc/failures.md).
 Block decks at each corner, schematic, run with `signoff sim
 signoff/konslopeadc.toml DECK --corner CORNER`: the comparator deck on this
 revision, after the pulse timer's retune (the drawn core's pulse is in the own
-rows above), the others on commit 0bdc988, whose block files this revision
-leaves as they were. The sign-off
+rows above), the ref_mirror, mirror_match and mirror_loop decks on this
+revision's reference mirror, the others on commit 0bdc988, whose other block
+files this revision leaves as they were. The sign-off
 run runs mirror_loop, mirror_match, cmp_match and core_match, which own rows
 read; the other block decks are run apart.
 
 | block figure (deck) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| I_REF, uA (ref_mirror) | 30.54 | 30.56 | 30.55 |
+| I_REF, uA (ref_mirror) | 30.54 | 30.56 | 30.66 |
 | I_REF change for a drain of 0 to 0.55 V, % (ref_mirror) | 0.071 | 0.228 | 0.071 |
-| I_OFS change for node S at 0.6 to 0.8 V, % (ref_mirror) | 0.50 | 3.59 | 0.12 |
-| VSET, V; its noise, uV rms (ref_mirror) | 0.716; 73.9 | 0.637; 64.2 | 0.795; 78.0 |
-| VSET at the first sample against its settled value, mV (mirror_match) | 0.15 | 0.45 | -2.46 |
-| I_REF within 0.05 % after EN_REF rises, ns (ref_mirror) | 313 | 296 | 465 |
-| mirror loop phase margin, normal / boosted, deg (mirror_loop) | 53.3 / 78.7 | 47.9 / 72.5 | 55.6 / 82.4 |
-| mirror loop gain margin, normal / boosted, dB (mirror_loop) | 21.7 / 22.0 | 17.7 / 17.6 | 23.1 / 25.3 |
-| PD falling to I_REF within 0.05 %, ns (mirror_loop) | 1174 | 1150 | 1159 |
+| I_OFS change for node S at 0.6 to 0.8 V, % (ref_mirror) | 0.51 | 3.59 | 0.12 |
+| VSET, V; its noise, uV rms (ref_mirror) | 0.716; 73.9 | 0.637; 64.2 | 0.797; 78.0 |
+| VSET at the first sample against its settled value, mV (mirror_match) | 0.40 | -0.31 | 3.61 |
+| I_REF within 0.05 % after EN_REF rises, ns (ref_mirror) | 315 | 297 | 466 |
+| mirror loop phase margin, normal / boosted, deg (mirror_loop) | 69.3 / 77.2 | 63.2 / 70.7 | 72.5 / 81.3 |
+| mirror loop gain margin, normal / boosted, dB (mirror_loop) | 22.0 / 25.4 | 17.9 / 21.7 | 23.2 / 27.6 |
+| PD falling to I_REF within 0.05 %, ns (mirror_loop) | 1175 | 1150 | 1167 |
 | I_IN over VIN 0.40 to 0.90 V, uA; INL, LSB (vi_dc) | 1.68 to 16.58; 0.06 | 3.03 to 19.68; 0.04 | 0.56 to 13.99; 0.11 |
 | I_IN change for a drain of 0 to 0.47 V, ppm (vi_dc) | 41 | 41 | 134 |
 | comparator delay, ns; delay plus pulse, ns (comparator) | 9.04; 15.22 | 9.11; 16.37 | 9.29; 15.21 |
@@ -236,7 +237,7 @@ Mismatch, eight fixed-seed samples at tt in the sign-off run (spread as
 printed by signoff): comparator offset 0.378 mV and SEL delay difference 337
 ps (cmp_match), C1 to C2 ratio 0.017 % and reset injection difference 37.6 uV
 (core_match), I_OFS to I_REF ratio 0.17 % (mirror_match, sigma over mean),
-VSET at the first sample 0.05 to 2.35 mV (mirror_match).
+VSET at the first sample -2.05 to 2.16 mV (mirror_match).
 
 ### Run time
 
@@ -351,7 +352,7 @@ the list of open items, signoff/pending, which CI prints.
 | pin | direction | function |
 |---|---|---|
 | VIN | in | input, 0.40 to 0.90 V |
-| IREF | in | 5 uA reference current sunk by the system; clamped to VSSA in power-down |
+| IREF | in | 5 uA reference current sunk by the system, with up to 0.5 pF on the pin (the sink's drain and its route); clamped to VSSA in power-down and held at VDDA for about 20 ns as PD falls |
 | CLK | in | 20 MHz clock; one conversion frame is 200 clocks |
 | EN | in | convert every frame while high; a rising EN restarts the frame |
 | PD | in | power-down: analog off, logic held in reset |

@@ -380,10 +380,58 @@ Icarus).
   13. Attempt 12 with the input cascode at L = 2 um for more gain: 2.35 /
      0.93 / 4.72 mV, and the input leg loses headroom at slow_cold (VSET
      settles at 0.684 V in place of 0.633 V).
-  Attempt 4 stands, with fast_hot and the mismatch spread open in
-  signoff/pending. The mismatch spread is that of the fast leg's 17 cells
-  against the single VSET cell, so a fix needs a last phase in which the VSET
-  leg alone settles the filter with R_F bypassed while the gate line is quiet.
+  Attempt 4 stood until the IREF pin was given capacitance (next item). The
+  mismatch spread is that of the fast leg against the single VSET cell, so a
+  fix needs a last phase in which the VSET leg alone settles the filter with
+  R_F bypassed while the gate line is quiet.
+- **Wake-up with capacitance on the IREF pin (wakeup deck with 0.5 pF from the
+  pin to ground, every corner, and a wake after a 1 us power-down).** In
+  power-down the pin is clamped to VSSA and the input drain x pulled to VDDA.
+  When PD fell, XMINS joined them, the pin's charge came from x, the sink then
+  ran x to 0 V while G was still high, and the follower let the boost drive G
+  about 0.2 V below its level. The 17-cell fast leg charged XCF too high and
+  could not pull it back before BYP fell. With the mirror of attempt 4 the
+  first codes at tt were 1089 and 142 against the settled 1111 and 165, and
+  141 after the short power-down (VSET 10.2 and 11.1 mV high at the first
+  samples); at slow_cold 1294, 243 and 243 against 1315 and 266. Runs on a
+  scratch copy of the mirror_match deck (VSET at the first sample, with 0.5 pF
+  and a 100 Mohm sink; mirror_match's own 10 Mohm and no capacitance in
+  brackets), at tt / slow_cold / fast_hot:
+  1. An NMOS follower from VDDA into the pin with its gate on G, switched by
+     BYP: 2.2 / 4.3 / 0.4 mV with a 10 Mohm sink, and -1.8 / -1.3 / -3.4 mV
+     with no capacitance.
+  2. x and the pin held at VDDA for 40 ns after PD falls: -3.2 / -4.7 / -6.6
+     mV with a 10 Mohm sink, almost the same with none or 2 pF. The wake no
+     longer depends on the pin, but XCF now comes from below and the 17-cell
+     leg (0.13 us with XCF) leaves it short when BYP falls.
+  3. Attempt 2 with 34 cells into R_set/34: 0.43 / 0.83 / 2.39 mV. XCF now
+     settles and takes on the boost's offset on G (0.2 mV at tt, 0.7 mV at
+     fast_hot, about three times on VSET).
+  4. Attempt 3 with the boost ended 350 ns after PD: 7.0 / -73 / -5.7 mV
+     with a 10 Mohm sink. The loop is slow at the follower's 2 uA and does not
+     settle again in BYP.
+  5. Attempt 3 with the input cascode's gate on a tap at 0.85 and 0.75 of the
+     bias resistor: worse at tt and fast_hot (0.63 and 0.88 mV at tt).
+  6. 31 cells into one R_set/31 resistor: -0.61 / -0.25 / 1.31 mV (0.44 /
+     -0.12 / 3.42), but the eight mismatch samples at tt spread to -2.1 to
+     5.1 mV (the short resistor), and the phase margin at slow_cold fell from
+     47.9 to 41.1 deg, from the cells' gate capacitance on the follower's
+     output.
+  7. Attempt 6 with XCX at 13 um to restore the margin: 49.6 deg, but I_REF at
+     tt came within 0.05 % only 6.7 us after PD.
+  8. Kept: x and the pin held at VDDA for about 20 ns (XMXPU, 4u/1u, from an RC
+     delay of PDB), 30 cells into R_set/30 built of 4 x 4 units, the cells'
+     gates on a line joined to G only while BYP, and XMINK and XMXPU at L = 1
+     um, as their leakage at fast_hot is input current: -0.66 / -0.45 / 1.45 mV
+     (0.40 / -0.31 / 3.61). The mirror's phase margin is now 69 / 63 / 72 deg.
+  The wakeup deck with 0.5 pF then gives first codes 1110, 166 and 166 (after
+  the short power-down) against 1111 and 165 at tt (4.70 us), and 1315, 267
+  and 267 against 1315 and 266 at slow_cold (4.65 us). At fast_hot they are
+  921, 68 and 66 against 931 and 80: VSET is 1.6 mV high at the first
+  samples, and each boost edge (BYP, EN_REF) moves x by about 0.12 V, so the
+  pin's charge still passes through the loop there and leaves I_REF 2.2 % low
+  1.2 us after PD and 0.5 % high after that in the mirror deck. That miss
+  stays open.
 
 ## cur_switch and int_caps
 

@@ -12,7 +12,9 @@ at the other. The sign-off corners stay as locked. Corner names give process,
 temperature and supply, then the passives (bcs or wcs).
 
 Run on the block files of commit 0bdc988, schematic, one ngspice thread a run,
-for vi_loop, ref_mirror, mirror_loop and comparator. The target also lists
+for vi_loop, ref_mirror, mirror_loop and comparator. The ref_mirror and
+mirror_loop rows were run again on the mirror with the IREF pin's precharge
+and the 30-cell fast leg, in the commit that changed them. The target also lists
 cur_switch and pdown, which were not run at the crossings for this note.
 
 | figure (deck) | ss cold 1.08 V bcs | ss cold 1.08 V wcs | ff hot 1.08 V bcs | ff hot 1.08 V wcs | ss hot 1.32 V bcs | ss hot 1.32 V wcs | ff cold 1.32 V bcs | ff cold 1.32 V wcs |
@@ -20,20 +22,20 @@ cur_switch and pdown, which were not run at the crossings for this note.
 | V-to-I phase margin, deg (vi_loop) | 85.4 | 93.1 | 82.3 | 91.3 | 80.9 | 88.5 | 87.5 | 95.2 |
 | V-to-I gain margin, dB (vi_loop) | 18.5 | 15.9 | 20.2 | 22.7 | 19.5 | 19.9 | 17.4 | 14.3 |
 | V-to-I lowest gate voltage, V (vi_loop) | 0.142 | 0.297 | 0.320 | 0.483 | 0.222 | 0.385 | 0.235 | 0.390 |
-| mirror loop phase margin, normal / boosted, deg (mirror_loop) | 47.9 / 72.5 | 48.2 / 69.7 | 48.5 / 77.5 | 48.2 / 75.8 | 53.7 / 81.1 | 55.3 / 80.3 | 60.8 / 83.5 | 60.3 / 83.2 |
-| mirror loop gain margin, normal / boosted, dB (mirror_loop) | 17.7 / 17.6 | 14.4 / 15.3 | 21.6 / 21.4 | 22.1 / 21.4 | 21.0 / 24.6 | 23.1 / 23.5 | 20.7 / 25.3 | 22.1 / 25.8 |
-| PD falling to I_REF within 0.05 %, ns (mirror_loop; 1400) | 1150 | **7403** | **7104** | 1238 | 1146 | **2637** | 1082 | 1157 |
-| VSET 1.2 us after PD falls, mV (ref_mirror; 0.5) | 0.45 | **33.1** | **2.34** | **2.57** | **0.83** | **-2.48** | **1.88** | **-2.79** |
-| I_REF change for a drain of 0 to 0.55 V, % (ref_mirror; 0.05) | **0.228** | **1.116** | **0.255** | **0.348** | 0.045 | 0.042 | **0.052** | 0.044 |
-| I_OFS change for node S at 0.6 to 0.8 V, % (ref_mirror; 0.05) | **3.59** | **5.81** | **7.27** | **11.09** | **0.083** | **0.106** | 0.036 | 0.037 |
-| I_REF within 0.05 % after EN_REF, ns (ref_mirror; 600) | 296 | 571 | 386 | 544 | 292 | 330 | 240 | 315 |
+| mirror loop phase margin, normal / boosted, deg (mirror_loop) | 63.2 / 70.7 | 60.2 / 70.2 | 66.2 / 75.9 | 65.2 / 74.2 | 69.5 / 80.1 | 71.1 / 78.9 | 74.3 / 83.0 | 74.3 / 82.4 |
+| mirror loop gain margin, normal / boosted, dB (mirror_loop) | 17.9 / 21.7 | 14.4 / 18.9 | 21.6 / 24.8 | 21.7 / 25.0 | 21.5 / 25.4 | 23.4 / 26.9 | 21.7 / 25.1 | 22.6 / 26.7 |
+| PD falling to I_REF within 0.05 %, ns (mirror_loop; 1400) | 1150 | **4674** | **6517** | 1249 | 1149 | **3243** | 1094 | 1166 |
+| VSET 1.2 us after PD falls, mV (ref_mirror; 0.5) | -0.31 | **42.3** | **2.09** | **3.22** | 0.49 | **1.42** | **1.10** | **0.75** |
+| I_REF change for a drain of 0 to 0.55 V, % (ref_mirror; 0.05) | **0.228** | **1.116** | **0.256** | **0.354** | 0.045 | 0.042 | **0.052** | 0.044 |
+| I_OFS change for node S at 0.6 to 0.8 V, % (ref_mirror; 0.05) | **3.59** | **5.81** | **7.34** | **11.19** | **0.083** | **0.106** | 0.036 | 0.037 |
+| I_REF within 0.05 % after EN_REF, ns (ref_mirror; 600) | 297 | 570 | 387 | 545 | 294 | 332 | 241 | 316 |
 | comparator delay, ns (comparator) | 9.10 | 10.67 | 8.19 | 9.90 | 8.41 | 10.12 | 7.32 | 8.96 |
 | CMP pulse, ns (comparator; 8 to 12), pulse_ctl of commit 0bdc988, schematic | 9.58 | **12.21** | 8.46 | 11.06 | 8.45 | 10.98 | **7.49** | 9.93 |
 | first CMP pulse after PD, ns (cmp_pulse; 8 to 12), drawn core extracted | 11.69 | **14.39** | **7.52** | 9.26 | 8.31 | 10.30 | **6.81** | 8.62 |
 | comparator run-in, ps (comparator; 10) | 1.4 | 4.4 | 2.8 | 2.8 | 1.9 | 0.8 | 2.3 | -0.4 |
 | delay change over level, ps (comparator; 50) | 42.1 | 43.4 | 22.5 | 24.7 | 22.4 | 7.7 | 14.1 | 18.2 |
 | comparator current on, uA (comparator; 90) | 60.2 | 60.1 | 79.5 | 79.3 | 77.0 | 76.9 | 86.5 | 86.2 |
-| VDDA in power-down, nA (ref_mirror alone) | 0.14 | 0.14 | 76.8 | 76.8 | 6.0 | 6.0 | 3.4 | 3.4 |
+| VDDA in power-down, nA (ref_mirror alone) | 0.20 | 0.20 | 92.3 | 92.3 | 8.7 | 8.7 | 4.6 | 4.6 |
 
 Figures in bold miss the block budget named in the first column. The cmp_pulse
 row comes from `signoff sim tools/crossings.toml cmp_pulse` on the final core
@@ -47,10 +49,11 @@ so its crossing figures were not taken again.
 What failed:
 
 - The reference mirror starts slowly at low supply where the process and the
-  passives pull the same way against it: 7.4 us at ss, -40 C, 1.08 V with wcs
-  passives and 7.1 us at ff, 85 C, 1.08 V with bcs passives, against the 1.4
-  us of the first epsilon clock. VSET is then 33 mV off at the first sample at
-  the first of them. A wake-up there would miss its first code.
+  passives pull the same way against it: 4.7 us at ss, -40 C, 1.08 V with wcs
+  passives and 6.5 us at ff, 85 C, 1.08 V with bcs passives, against the 1.4
+  us of the first epsilon clock, and 3.2 us at ss, 85 C, 1.32 V with wcs
+  passives. VSET is then 42 mV off at the first sample at the first of them. A
+  wake-up there would miss its first code.
 - I_OFS loses its flatness at 1.08 V with every passive corner (3.6 to 11 %),
   as at the slow_cold sign-off corner, and I_REF's at ss, -40 C, 1.08 V with
   wcs passives (1.1 %).
