@@ -122,7 +122,10 @@ VRC rst_cmp 0 pwl(0 {vddd} {t1} {vddd} {t1+0.1n} 0
 + {c5+tfall+tlate5+trst} 0 {c5+tfall+tlate5+trst+0.1n} {vddd} {t6} {vddd} {t6+0.1n} 0
 + {c6+tfall+trst} 0 {c6+tfall+trst+0.1n} {vddd} {t7} {vddd} {t7+0.1n} 0)
 
-.options method=gear reltol=1e-4
+* At slow_cold one mismatch sample stops on 'timestep too small' at nsrc as a
+* CMP pulse ends; 10 Tohm from each node to ground, 0.1 pA at a volt, carries
+* it through (doc/failures.md).
+.options method=gear reltol=1e-4 rshunt=1e13
 .tran 10n {tstop}
 .control
 set num_threads=1

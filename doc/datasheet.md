@@ -140,8 +140,8 @@ Open items (signoff/pending):
 
 1. `konslopeadc:spec:noise`: 0.87 / 0.68 / 1.04 LSB rms at tt / slow_cold / fast_hot against 0.4 (clean-clone CI of commit 9d359df): comparator 111 uV a comparison (0.81 / 0.63 / 0.99 LSB), I_REF 0.23 / 0.21 / 0.25 with its windows weighted by the sequence (review case W6), I_IN path 0.20 / 0.17 / 0.23. The comparator needs about three times its current for 25 uV (four attempts in doc/failures.md); the deck composes the blocks from their schematics (noise_extracted)
 2. `konslopeadc:spec:sndr`: 50.5 / 52.0 / 49.0 dB at tt / slow_cold / fast_hot (model, clean-clone CI of commit 9d359df) against 52: the comparator's 111 uV a comparison sets the noise floor (comparator_noise below, review case W7); quantisation, the currents and the resets alone leave about 56 dB
-3. `konslopeadc:spec:dnl`: 0.834 LSB at slow_cold, mismatch sample 2, against 0.8 (model, clean-clone CI of commit 3f1d16f; the twelve samples read 0.31 to 0.83, the nominal models 0.84 at slow_cold): the sweep gives about 5.5 records a code at slow_cold, so one record more or less moves a code's DNL by 0.18 LSB; no attempt yet on the model's sweep or on what sets the slow_cold DNL
-4. `konslopeadc:spec:wakeup`: fast_hot, with 0.5 pF on IREF: the first codes after PD are 921 and 68, and 66 after a 1 us power-down, against the settled 931 and 80 (11 to 16 LSB); VSET is 1.6 mV high at the first samples and I_REF is still off after the boost edges, whose 0.12 V step on the input drain the pin's capacitance follows; tt 4.70 us, slow_cold 4.65 us with the drawn core. Attempts on the reference mirror are in doc/failures.md (review cases V1 and P1)
+3. `konslopeadc:spec:dnl`: 1.02 LSB at slow_cold, mismatch sample 2, against 0.8 (model, signoff sim of the model bench at the three corners with this revision's crossings deck; the twelve samples read 0.31 to 1.02, the nominal models 0.47 at slow_cold): the sweep gives about 5.5 records a code at slow_cold, so one record more or less moves a code's DNL by 0.18 LSB, and a comparator delay 40 ps longer moved the slow_cold figures by up to 0.37 LSB (doc/failures.md); no attempt yet on the model's sweep or on what sets the slow_cold DNL
+4. `konslopeadc:spec:wakeup`: fast_hot, with 0.5 pF on IREF: the first codes after PD are 921 and 68, and 66 after a 1 us power-down, against the settled 931 and 80 (11 to 16 LSB; 4.5 to 8 LSB with no capacitance on the pin); VSET is 1.6 mV high at the first samples and I_REF is still off after the boost edges, whose 0.12 V step on the input drain the pin's capacitance follows; tt 4.70 us, slow_cold 4.65 us with the drawn core. Attempts on the reference mirror are in doc/failures.md (review cases V1 and P1)
 5. `konslopeadc:spec:agreement`: 8.2 LSB at the 3 % level (agree, tt: transistors 167 / 639 / 1110, model 159 / 636 / 1112): the extracted core alone converts exact currents about 7 codes high at the bottom of the span, which no block parameter explains; three model attempts in doc/failures.md (Real-number model)
 6. `konslopeadc:spec:inject_diff_sigma`: 37.6 uV sigma of eight samples at tt against 20 uV (core_match): threshold mismatch of the thick-oxide reset switches and their dummies; it is a level difference that the alternation cancels, so the bound set before the run is under review
 7. `konslopeadc:spec:vset_first_sample`: fast_hot: VSET 3.61 mV from its settled value at the first sample (0.40 / 0.31 mV at tt / slow_cold) against 0.5 (mirror_match): the fast leg settles to the boosted gate line, which sits 0.7 mV low there, and passes that on about three times (review case V1)

@@ -291,6 +291,16 @@ Icarus).
   before the comparator can fire again at fast_hot (44 ns). The fault then
   gave 73 to 299 missing codes in every sample tried at the three corners
   (signoff sim of the patched copy, two samples a corner).
+- **The crossings deck stopped at slow_cold, mismatch sample 3 (clean-clone
+  CI of commit 593dda4).** ngspice stopped on 'timestep too small' at nsrc,
+  the bench's I_REF source, as crossing 2's CMP pulse ended, so the run gave
+  no DNL and the planted model fault could catch nothing. 30 fF on the source
+  moved the stop to 712 ns. Fix: 10 Tohm from each node to ground (rshunt), as
+  the wakeup deck has. The parameters move in the fifth digit (a comparator
+  delay by 40 ps), which moves the slow_cold DNL by a record or two: 0.66 /
+  0.65 / 0.84 / 0.84 LSB before in the nominal and samples 1, 2 and 4, 0.47 /
+  0.65 / 1.02 / 0.47 after (signoff sim of the model bench at the three
+  corners, every run with a value).
 - **Model and transistors disagree by 8 LSB at the 3 % level (agreement,
   tt).** The extracted core alone, fed 2048-code ideal currents by bench
   sources (core_levels at tt), converts 173.7 / 655.0 / 1136.3 to 180 / 660 /
@@ -393,7 +403,9 @@ Icarus).
   could not pull it back before BYP fell. With the mirror of attempt 4 the
   first codes at tt were 1089 and 142 against the settled 1111 and 165, and
   141 after the short power-down (VSET 10.2 and 11.1 mV high at the first
-  samples); at slow_cold 1294, 243 and 243 against 1315 and 266. Runs on a
+  samples); at slow_cold 1294, 243 and 243 against 1315 and 266; at fast_hot
+  906 and 43 against 936 and 83, and OVR with code 0 after the short
+  power-down. Runs on a
   scratch copy of the mirror_match deck (VSET at the first sample, with 0.5 pF
   and a 100 Mohm sink; mirror_match's own 10 Mohm and no capacitance in
   brackets), at tt / slow_cold / fast_hot:
@@ -427,11 +439,12 @@ Icarus).
   The wakeup deck with 0.5 pF then gives first codes 1110, 166 and 166 (after
   the short power-down) against 1111 and 165 at tt (4.70 us), and 1315, 267
   and 267 against 1315 and 266 at slow_cold (4.65 us). At fast_hot they are
-  921, 68 and 66 against 931 and 80: VSET is 1.6 mV high at the first
-  samples, and each boost edge (BYP, EN_REF) moves x by about 0.12 V, so the
-  pin's charge still passes through the loop there and leaves I_REF 2.2 % low
-  1.2 us after PD and 0.5 % high after that in the mirror deck. That miss
-  stays open.
+  921, 68 and 66 against 931 and 80, and 927, 78 and 76 against 931 and 83
+  with no capacitance on the pin. VSET is 1.6 mV high at the first samples,
+  and each boost edge (BYP, EN_REF) moves x by about 0.12 V, so the pin's
+  charge still passes through the loop there and leaves I_REF 2.2 % low 1.2
+  us after PD and 0.5 % high after that in the mirror deck. That miss stays
+  open.
 
 ## cur_switch and int_caps
 
