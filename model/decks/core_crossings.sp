@@ -88,7 +88,8 @@ IREFSW vdda nsrc pwl(0 {ibench} {t0+tedge} {ibench} {t0+tedge+0.1n} {boost*ibenc
 + {b6} {ibench} {b6+0.1n} {boost*ibench} {t7-tedge} {boost*ibench} {t7-tedge+0.1n} {ibench}
 + {t7+tedge} {ibench} {t7+tedge+0.1n} {boost*ibench} {d7} {boost*ibench} {d7+0.1n} {ibench})
 RREFSW vdda nsrc 20meg
-VIREF nsrc iref_sw 0
+VIREF nsrc nsw 0
+RWREF nsw iref_sw 1k  ; about the on-resistance of the mirror's gating switch
 IIN vdda iout {iin_bench}
 RIN vdda iout 1g
 
@@ -122,9 +123,9 @@ VRC rst_cmp 0 pwl(0 {vddd} {t1} {vddd} {t1+0.1n} 0
 + {c5+tfall+tlate5+trst} 0 {c5+tfall+tlate5+trst+0.1n} {vddd} {t6} {vddd} {t6+0.1n} 0
 + {c6+tfall+trst} 0 {c6+tfall+trst+0.1n} {vddd} {t7} {vddd} {t7+0.1n} 0)
 
-* At slow_cold one mismatch sample stops on 'timestep too small' at nsrc as a
-* CMP pulse ends; 10 Tohm from each node to ground, 0.1 pA at a volt, carries
-* it through (doc/failures.md).
+* Without RWREF and 10 Tohm from each node to ground (0.1 pA at a volt), some
+* mismatch samples stop on 'timestep too small' at nsrc as the comparator
+* fires (doc/failures.md).
 .options method=gear reltol=1e-4 rshunt=1e13
 .tran 10n {tstop}
 .control

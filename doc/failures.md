@@ -300,7 +300,12 @@ Icarus).
   delay by 40 ps), which moves the slow_cold DNL by a record or two: 0.66 /
   0.65 / 0.84 / 0.84 LSB before in the nominal and samples 1, 2 and 4, 0.47 /
   0.65 / 1.02 / 0.47 after (signoff sim of the model bench at the three
-  corners, every run with a value).
+  corners, every run with a value). The clean-clone CI of commit a5262ba
+  then stopped the same way in the planted model fault, at tt sample 4 as the
+  comparator fired. Fix: 1 kohm between the bench's source and the core, about
+  the on-resistance of the mirror's gating switch; 30 fF there had moved the
+  stop elsewhere. Every run of the model bench, and of the planted fault (76
+  to 318 missing codes), at the three corners then gave a value (signoff sim).
 - **Model and transistors disagree by 8 LSB at the 3 % level (agreement,
   tt).** The extracted core alone, fed 2048-code ideal currents by bench
   sources (core_levels at tt), converts 173.7 / 655.0 / 1136.3 to 180 / 660 /
