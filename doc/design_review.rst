@@ -91,7 +91,7 @@ far. Open rows are listed in signoff/pending.
      - major
      - R-C filter bypassed for 16 clocks after PD falls
      - wakeup deck, every corner; VSET term of the noise deck
-     - 4.70 / 4.65 us at tt / slow_cold with 0.5 pF on IREF; at fast_hot the first codes are 921 and 68 against the settled 931 and 80: open (V1)
+     - 4.70 / 4.65 us at tt / slow_cold with 0.5 pF on IREF; at fast_hot the first codes are 921 and 68 against the settled 931 and 80 (clean-clone CI of commit a5262ba, extracted core): open (V1)
    * - S1
      - the fourth-edge cut-off saturated in-span codes at slow_cold (threshold 512 (3 - D/T))
      - major
@@ -103,7 +103,7 @@ far. Open rows are listed in signoff/pending.
      - major
      - a 30-cell fast-charge leg into R_set/30 during BYP, its gates joined to G only then
      - mirror_match deck (vset_wake_abs_mv), every corner and eight mismatch samples at tt
-     - 0.40 / -0.31 / 3.61 mV at tt / slow_cold / fast_hot, eight samples at tt -2.05 to 2.16 mV, against 0.5: open (V1)
+     - 0.40 / -0.31 / 3.61 mV at tt / slow_cold / fast_hot, eight samples at tt -2.05 to 2.16 mV, against 0.5 (clean-clone CI of commit a5262ba, schematic ref_mirror): open (V1)
    * - S3
      - I_REF noise left out the input leg, multiplied by the x6 mirror
      - major
@@ -121,7 +121,7 @@ far. Open rows are listed in signoff/pending.
      - major
      - fast-charge switch made smaller (it leaked 18.7 nA through R_F at fast_hot); boost at 50 uA while BYP only; gate filter 330 kohm and 15 pF so the cells' gate leakage drops below 0.3 mV; 30-cell fast leg (P1); attempts in doc/failures.md
      - mirror_match at every corner and with eight seeds at tt; wakeup at every corner, first codes at 97 and 3 % against settled ones
-     - mirror_match 0.40 / -0.31 / 3.61 mV, eight samples at tt -2.05 to 2.16 mV (sigma 1.46 mV), against 0.5: open; wakeup with the drawn core and 0.5 pF on IREF met at tt and slow_cold (4.70, 4.65 us), missed at fast_hot (first codes 10 and 12 low)
+     - mirror_match 0.40 / -0.31 / 3.61 mV, eight samples at tt -2.05 to 2.16 mV (sigma 1.46 mV), against 0.5: open; wakeup with the drawn core and 0.5 pF on IREF met at tt and slow_cold (4.70, 4.65 us), missed at fast_hot (first codes 10 and 12 low); clean-clone CI of commit a5262ba, extracted core
    * - V2
      - dc_levels converts in the first three frames after PD, so a fast-leg offset e puts the mid code e/4 off the line
      - major

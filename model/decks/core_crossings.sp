@@ -89,7 +89,7 @@ IREFSW vdda nsrc pwl(0 {ibench} {t0+tedge} {ibench} {t0+tedge+0.1n} {boost*ibenc
 + {t7+tedge} {ibench} {t7+tedge+0.1n} {boost*ibench} {d7} {boost*ibench} {d7+0.1n} {ibench})
 RREFSW vdda nsrc 20meg
 VIREF nsrc nsw 0
-RWREF nsw iref_sw 1k  ; about the on-resistance of the mirror's gating switch
+RWREF nsw iref_sw 1k  ; series resistance for the solver; the core takes the same current
 IIN vdda iout {iin_bench}
 RIN vdda iout 1g
 

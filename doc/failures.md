@@ -302,9 +302,9 @@ Icarus).
   0.65 / 1.02 / 0.47 after (signoff sim of the model bench at the three
   corners, every run with a value). The clean-clone CI of commit a5262ba
   then stopped the same way in the planted model fault, at tt sample 4 as the
-  comparator fired. Fix: 1 kohm between the bench's source and the core, about
-  the on-resistance of the mirror's gating switch; 30 fF there had moved the
-  stop elsewhere. Every run of the model bench, and of the planted fault (76
+  comparator fired. Fix: 1 kohm between the bench's source and the core,
+  which leaves the core's current as it was; 30 fF there had moved the stop
+  elsewhere. Every run of the model bench, and of the planted fault (76
   to 318 missing codes), at the three corners then gave a value (signoff sim).
 - **Model and transistors disagree by 8 LSB at the 3 % level (agreement,
   tt).** The extracted core alone, fed 2048-code ideal currents by bench
