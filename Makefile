@@ -6,7 +6,7 @@ RTL := rtl/konslope_accum.sv rtl/konslope_logic.sv
 CONFIGS := signoff/core.toml signoff/konslopeadc.toml
 VERILATOR_FLAGS := --cc --exe --build -j 2 -O2 -Wall --Wno-fatal
 
-.PHONY: all cosim model model-records flow flow-plot test test-logic test-scripts signoff demo clean crossings dc-mismatch
+.PHONY: all cosim model model-records flow flow-plot test test-logic test-scripts signoff demo clean crossings crossings-whole dc-mismatch
 
 all: cosim model flow layout extracted
 
@@ -76,10 +76,14 @@ layout-plot: build/layout/adc_core.gds
 	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp 1000 680 layout/core.py
 
 # UNIT TESTS
+# The last sequence run takes the comparator delay and pulse of the slowest
+# crossed corner, rounded up: ss, -40 C, 1.08 V with wcs passives gives 10.7 ns
+# of delay on the schematic and a 14.4 ns pulse from the drawn core.
 test-logic: build/tests/decode build/tests/sequence
 	build/tests/decode
 	build/tests/sequence 15 10
 	build/tests/sequence 5 8
+	build/tests/sequence 11 15
 
 build/tests/decode: rtl/konslope_accum.sv tests/logic/decode_tb.cpp
 	rm -rf build/tests/decode.d && mkdir -p build/tests
@@ -154,7 +158,13 @@ results: record tables plots
 CROSSINGS := ss_cold_low_bcs,ss_cold_low_wcs,ff_hot_low_bcs,ff_hot_low_wcs,ss_hot_high_bcs,ss_hot_high_wcs,ff_cold_high_bcs,ff_cold_high_wcs
 
 crossings: all
-	signoff sim tools/crossings.toml vi_loop ref_mirror mirror_loop cur_switch comparator pdown cmp_pulse --corner $(CROSSINGS) --out build/crossings
+	signoff sim tools/crossings.toml vi_loop ref_mirror mirror_loop cur_switch core_match comparator pdown cmp_pulse --corner $(CROSSINGS) --out build/crossings
+
+# The whole circuit at the crossings: DC levels at all eight, wake-up at the
+# two where the mirror wakes slowest (about 20 and 40 CPU minutes a run).
+crossings-whole: all
+	signoff sim tools/crossings.toml dc_levels --corner $(CROSSINGS) -j 4 --out build/crossings_dc
+	signoff sim tools/crossings.toml wakeup --corner ss_cold_low_wcs,ff_hot_low_bcs -j 2 --out build/crossings_wake
 
 # The model at slow_cold against the transistors' DC levels, and the model's
 # long records (2^16-point ramp, sines) at fast_hot, into doc/model_records.md.

@@ -2,9 +2,11 @@
 """Figures from the codes of a whole-circuit run.
 
 The deck writes codes.txt with wrdata: v(valid) v(ovr) v(vin) v(en) v(q10) ... v(q0).
-Each rising VALID is one conversion; its CODE and OVR are read 20 ns later and
-its level is the input voltage at that moment (the input moves only after the
-conversion has ended). The wakeup deck also writes pd.txt, v(pd), for the
+Each rising VALID is one conversion; its CODE and OVR are read 20 ns later.
+Its level is the input voltage where EN rose to start it, or at the VALID
+where no EN edge came since the last conversion (a wake from PD, or EN held
+high). A long conversion at a crossed corner can end after the deck has moved
+the input on. The wakeup deck also writes pd.txt, v(pd), for the
 times at which the circuit wakes.
 """
 import os
@@ -41,12 +43,18 @@ def read(path):
 def strobes(time, columns, threshold):
     """(time, code, ovr, vin) of every conversion."""
     valid = columns[:, 0] > threshold
+    enable = columns[:, 3] > threshold
+    starts = np.flatnonzero(~enable[:-1] & enable[1:]) + 1
     found = []
+    last = -1
     for index in np.flatnonzero(~valid[:-1] & valid[1:]) + 1:
         sample = min(np.searchsorted(time, time[index] + 20e-9), len(time) - 1)
         bits = columns[sample, 4:] > threshold
         code = int(sum(int(bit) << (10 - position) for position, bit in enumerate(bits)))
-        found.append((time[index], code, bool(columns[sample, 1] > threshold), columns[sample, 2]))
+        started = starts[(starts > last) & (starts < index)]
+        volts = columns[started[-1], 2] if len(started) else columns[sample, 2]
+        found.append((time[index], code, bool(columns[sample, 1] > threshold), volts))
+        last = index
     return found
 
 

@@ -277,7 +277,6 @@ module konslope_logic #(
   logic in_on_q, ref_on_q, en_ref_q, en_cmp_q, hold_q, rst1_q, rst2_q;
   assign conv_next = (state_next == MSB) || (state_next == RAMP);
 
-
   always_ff @(posedge clk or posedge rst_core) begin
     if (rst_core) begin
       state    <= IDLE;

@@ -104,6 +104,23 @@ def missing_overrange_level_does_not_saturate():
 
 
 @case
+def long_conversion_takes_the_level_of_its_enable():
+    # as at ss, -40 C, 1.08 V with wcs passives: each VALID comes 0.1 us after
+    # the deck has moved the input on, so the level is read at EN's rise
+    enables = [10.1e-6, 14.7e-6, 19.3e-6]
+    found = [(14.3e-6, 105, 0, 0), (18.9e-6, 537, 0, 0), (23.5e-6, 970, 0, 0)]
+    time, columns = waveform(found, enables)
+    vin = np.full(len(time), level(3))
+    vin[time >= 14.2e-6] = level(50)
+    vin[time >= 18.8e-6] = level(97)
+    columns[:, 2] = vin
+    status, values = run("dc_levels", write(time, columns))
+    assert status == 0, status
+    assert (values["code_03"], values["code_50"], values["code_97"]) == (105, 537, 970), values
+    assert values["done"] == 3 and abs(values["mid_dev_lsb"] - 0.5 / (865 / 962.56)) < 1e-3, values
+
+
+@case
 def codes_out_of_order_are_not_done():
     # the 50 % code below the 25 % one: one of them does not count
     found = [(10e-6 * (k + 1), code, 0, level(p)) for k, (p, code) in

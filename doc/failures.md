@@ -478,6 +478,47 @@ Icarus).
   us after PD and 0.5 % high after that in the mirror deck. That miss stays
   open.
 
+- **Wake at ss, -40 C, 1.08 V with wcs passives (crossed corners; mirror_loop,
+  ref_mirror and wakeup decks).** The input cell has 0.10 V across it there
+  (0.14 V at slow_cold): the cells' rppd drops more at wcs, while VCB, set by
+  a ratio of two rppd, does not follow. When PD falls the pin runs x below 0 V
+  before G has come down, and the cell, close to triode, lifts x back with
+  under 1 uA to spare, so the loop leaves its rail only about 0.75 us after PD.
+  The boost has then held G 15 mV low for most of BYP, and the fast leg
+  charges VSET 42 mV high (ref_mirror deck; 54 mV in the wakeup deck with 0.5
+  pF on the pin, whose first codes are 833 against the settled 971 and OVR
+  with code 0 against 104). I_REF is within 0.05 % only 4.7 us after PD.
+  Attempts, first on a scratch copy of the mirror_loop deck's wake at that
+  crossing, then in the decks:
+  1. Boost sink of 22 to 41 um of rppd in place of 45 um, and of 90 and 180
+     um: from 35 um down x stays above 0 V, and at 30 um VSET is within 0.6
+     mV at the first sample, but the mirror decks then give tt a start-up of
+     2014 ns against 1400, slow_cold's VSET -0.80 mV against 0.5, and 7.9 us
+     at ff, 85 C, 1.08 V with bcs passives. At 90 and 180 um the loop does not
+     settle in BYP.
+  2. VCB lowered by the bias resistor at 200, 170 and 140 um in place of 240
+     um: the cell gets its headroom and starts in 1.24 to 1.33 us, but x
+     still falls below 0 V and VSET is 3 to 9 mV high at the first sample.
+     A lower VCB also takes the boosted input cascode further into triode at
+     the fast corners (23 mV across it at ff, -40 C, 1.32 V with bcs
+     passives). Run at that crossing only.
+  3. A start sink: 90 um of rppd from G, on for about 250 ns after PD falls (a
+     NOR of PD and PDB delayed by 800 um of rppd and a 26 um cmim), with the
+     boost as before. At that crossing x stays above 0.1 V, the start-up takes
+     1269 ns and VSET is 1.24 mV high at the first sample, and tt and fast_hot
+     improve (0.40 to 0.05 mV and 3.61 to 3.09 mV, mirror_match), but
+     slow_cold's VSET moves from -0.31 to
+     -0.81 mV. A 5 pF cmim on VCB beside it made VCB settle slowly after
+     power-down (I_REF 1.5 % low 1.4 us after PD at that crossing).
+  Attempt 3 is kept without the cmim. The wakeup deck at that crossing now
+  gives first codes 962 and 99 against 971 and 104, and 78 after a 1 us
+  power-down (10, 6 and 29 LSB): VSET is 1.3 mV high at the first samples,
+  and the return from the boost, with the input cell still near triode,
+  leaves I_REF about 0.4 % high while the gate filter's bypass closes. At
+  tt, slow_cold and fast_hot the wakeup deck gives 1111 and 166 against 1111
+  and 165 (4.65 us), 1316 and 268 against 1315 and 266 (4.75 us), and 923,
+  71 and 68 against 931 and 81.
+
 ## cur_switch and int_caps
 
 - **Held-node leakage, review case V7 (cur_switch deck).** The 30u/0.13u lv
