@@ -507,8 +507,7 @@ Icarus).
      boost as before. At that crossing x stays above 0.1 V, the start-up takes
      1269 ns and VSET is 1.24 mV high at the first sample, and tt and fast_hot
      improve (0.40 to 0.05 mV and 3.61 to 3.09 mV, mirror_match), but
-     slow_cold's VSET moves from -0.31 to
-     -0.81 mV. A 5 pF cmim on VCB beside it made VCB settle slowly after
+     slow_cold's VSET moves from -0.31 to -0.81 mV. A 5 pF cmim on VCB beside it made VCB settle slowly after
      power-down (I_REF 1.5 % low 1.4 us after PD at that crossing).
   Attempt 3 is kept without the cmim. The wakeup deck at that crossing now
   gives first codes 962 and 99 against 971 and 104, and 78 after a 1 us
