@@ -7,7 +7,7 @@ plan and the specification, which found V1 to V11. The drawn core and the logic
 were then run at gate level with the kit's delays and the noise worked through
 the sequence, which found W1 to W12, a wake-up run with capacitance on the
 IREF pin found P1, the power bench at 97 % of the span P2, and a supply ramp
-with PD low P3. Each row names the run or test
+with PD low P3, and the block decks at the crossed corners P4 and P5. Each row names the run or test
 that shows the case handled and its result on the schematic at the corners run so
 far. Open rows are listed in signoff/pending.
 
@@ -26,7 +26,7 @@ far. Open rows are listed in signoff/pending.
      - major
      - one clock of I_REF into C1 with the sample (1+epsilon), so every crossing comes at least T into its ramp
      - comparator deck (runin_ps, now at reltol 1e-4); convert and dc_levels at 3 %
-     - run-in 1.4 / 1.4 / 1.5 ps on the falling CMP edge at tt / slow_cold / fast_hot, at most 4.4 ps at the crossed corners: met; the 3 % level converts at every corner (dc_levels 167 / 263 / 87)
+     - run-in 1.4 / 1.4 / 1.5 ps on the falling CMP edge at tt / slow_cold / fast_hot, at most 3.2 ps at the crossed corners (commit 235d0ec): met; the 3 % level converts at every corner (dc_levels 167 / 263 / 87)
    * - R2
      - the comparator budget was below the kT/C-style noise bound
      - major
@@ -164,7 +164,7 @@ far. Open rows are listed in signoff/pending.
      - major
      - mirror_loop deck: loop broken by double injection between the input drain and the follower gate, normal and boosted; start-up from PD
      - mirror_loop at every corner (own rows)
-     - phase margin 53.3 / 47.9 / 55.6 deg normal and 78.7 / 72.5 / 82.4 boosted, gain margin at least 17.6 dB, I_REF within 0.05 % 1174 / 1150 / 1159 ns after PD falls: met; at two crossed corners the start-up takes 7.1 and 7.4 us (doc/records.md)
+     - phase margin 53.3 / 47.9 / 55.6 deg normal and 78.7 / 72.5 / 82.4 boosted, gain margin at least 17.6 dB, I_REF within 0.05 % 1174 / 1150 / 1159 ns after PD falls: met; at the crossed corners the start-up takes up to 6.5 us at ff, 85 C, 1.08 V with bcs passives, and 1.27 us at ss, -40 C, 1.08 V with wcs passives, 4.7 us before the start sink (doc/records.md)
    * - V9
      - the logic as kit cells ran 1.6 us in 14.2 CPU minutes and stopped on 'timestep too small', so a frame does not fit in CI
      - major
@@ -273,3 +273,15 @@ far. Open rows are listed in signoff/pending.
      - Pins and Conversion timing: hold PD high until the supplies are in range
      - datasheet and README
      - stated
+   * - P4
+     - ss, -40 C, 1.08 V, wcs passives: the mirror loop railed at wake-up, VSET 42 mV high, first codes 138 codes low and OVR
+     - major
+     - a start sink on the gate line for 250 ns after PD
+     - make crossings and crossings-whole (mirror_loop, ref_mirror, wakeup at that crossing); wakeup at every corner
+     - first codes 10, 6 and 29 LSB off there: open in signoff/pending (crossed_corners); tt and slow_cold wake-up met
+   * - P5
+     - ss, -40 C, 1.08 V, wcs passives: delay plus pulse about 25.1 ns, above the 25 ns of the sequence test, and a 14.4 ns CMP pulse
+     - minor
+     - none in the circuit: the pulse follows the reset switches
+     - make test-logic runs the sequence test at 11 + 15 ns; cur_switch with each crossing's own pulse; dc_levels at every crossing
+     - sequence test passes; residue at most 7.3 uV; DC levels within 1.84 LSB

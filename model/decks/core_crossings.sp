@@ -73,7 +73,7 @@ konslopeadc model: comparator delay and offset, CMP pulse and C2 of the drawn co
 VDDA vdda 0 {vdd}
 
 * BENCH CURRENTS
-IREFSW vdda nsrc pwl(0 {ibench} {t0+tedge} {ibench} {t0+tedge+0.1n} {boost*ibench}
+IREFSW vsrc nsw pwl(0 {ibench} {t0+tedge} {ibench} {t0+tedge+0.1n} {boost*ibench}
 + {t1-tedge} {boost*ibench} {t1-tedge+0.1n} {ibench}
 + {b1} {ibench} {b1+0.1n} {boost*ibench} {t2-tedge} {boost*ibench} {t2-tedge+0.1n} {ibench}
 + {t2+tedge} {ibench} {t2+tedge+0.1n} {boost*ibench} {d2} {boost*ibench} {d2+0.1n} {ibench}
@@ -87,8 +87,8 @@ IREFSW vdda nsrc pwl(0 {ibench} {t0+tedge} {ibench} {t0+tedge+0.1n} {boost*ibenc
 + {u5+tedge} {ibench} {u5+tedge+0.1n} {boost*ibench} {t6-tedge} {boost*ibench} {t6-tedge+0.1n} {ibench}
 + {b6} {ibench} {b6+0.1n} {boost*ibench} {t7-tedge} {boost*ibench} {t7-tedge+0.1n} {ibench}
 + {t7+tedge} {ibench} {t7+tedge+0.1n} {boost*ibench} {d7} {boost*ibench} {d7+0.1n} {ibench})
-RREFSW vdda nsrc 20meg
-VIREF nsrc nsw 0
+RREFSW vsrc nsw 20meg
+VIREF vdda vsrc 0
 RWREF nsw iref_sw 1k  ; series resistance for the solver; the core takes the same current
 IIN vdda iout {iin_bench}
 RIN vdda iout 1g
@@ -124,8 +124,9 @@ VRC rst_cmp 0 pwl(0 {vddd} {t1} {vddd} {t1+0.1n} 0
 + {c6+tfall+trst} 0 {c6+tfall+trst+0.1n} {vddd} {t7} {vddd} {t7+0.1n} 0)
 
 * Without RWREF and 10 Tohm from each node to ground (0.1 pA at a volt), some
-* mismatch samples stop on 'timestep too small' at nsrc as the comparator
-* fires (doc/failures.md).
+* mismatch samples stop on 'timestep too small' as the comparator fires, and
+* with the ammeter between the source and the core they stopped at the node
+* between them (doc/failures.md).
 .options method=gear reltol=1e-4 rshunt=1e13
 .tran 10n {tstop}
 .control

@@ -350,7 +350,7 @@ signoff, the sign-off command. `make flow` runs the logic through the stock
 flow into build/flow/ (about 2 CPU minutes) and `make flow-plot` draws
 doc/logic_layout.png from it; `make layout` draws the core into
 build/layout/adc_core.gds and `make extracted` extracts it for the decks;
-`make crossings` and `make dc-mismatch` make the records of doc/records.md,
+`make crossings`, `make crossings-whole` and `make dc-mismatch` make the records of doc/records.md,
 outside CI, and `make model-records` those of doc/model_records.md (the model
 against the transistors at slow_cold, a 2^16-point ramp and sines at three
 frequencies and amplitudes). After a sign-off run, `make results RUN="name of

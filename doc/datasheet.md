@@ -71,6 +71,17 @@ slow_cold (ss devices, 1.08 V, -40 C, low-resistance and low-capacitance
 passives) and fast_hot (ff devices, 1.32 V, 85 C, high-resistance and
 high-capacitance passives). VDDD follows VDDA at each corner.
 
+Between these corners, where process, supply and temperature cross with the
+passives at either extreme, the block decks, the DC levels and two wake-ups
+were run outside CI (doc/records.md: schematic blocks, the drawn core
+extracted). The DC levels hold at all eight crossings. The first codes after
+PD falls do not: with ss devices at -40 C and 1.08 V and high-resistance
+passives they are up to 29 LSB off, and with ff devices at 85 C and 1.08 V and
+low-resistance passives 4.6 LSB off. A conversion after a 60 us wait was
+settled at both. The time in between was not measured, so a system that can
+meet those conditions discards the conversions of the first 60 us after PD
+falls.
+
 ## Conversion timing
 
 After PD falls, the VSET filter is bypassed while the references settle, and

@@ -333,6 +333,17 @@ Icarus).
   which leaves the core's current as it was; 30 fF there had moved the stop
   elsewhere. Every run of the model bench, and of the planted fault (76
   to 318 missing codes), at the three corners then gave a value (signoff sim).
+  The clean-clone CI of commit 235d0ec stopped the same way at nsrc, in the
+  planted fault at slow_cold sample 4: the mirror's start sink adds devices
+  ahead of the core, so every mismatch draw moved. 100 fF on the source moved
+  the stop to slow_cold sample 3. Fix: the ammeter between VDDA and the
+  source, so the source drives the core's node directly and no node hangs
+  between an ideal source and a 0 V source. Both stopped runs then finish,
+  and every run of the model bench at the three corners gives a value
+  (signoff sim). In the planted fault the twelve mismatch runs that it
+  judges give 73 to 312 missing codes, but its nominal run at slow_cold still
+  stops at the comparator event, now at nsw, so that copy has no SNDR there.
+  The deck stays open to this (open item model_deck_steps).
 - **Model and transistors disagree by 8 LSB at the 3 % level (agreement,
   tt).** The extracted core alone, fed 2048-code ideal currents by bench
   sources (core_levels at tt), converts 173.7 / 655.0 / 1136.3 to 180 / 660 /

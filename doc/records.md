@@ -8,64 +8,88 @@ make target. The block decks run the schematics; the whole-circuit decks
 
 `make crossings` runs each block's shortest deck where process, supply and
 temperature cross, with the passives (res, cap) at either extreme and the HBT
-at the other. The sign-off corners stay as locked. Corner names give process,
-temperature and supply, then the passives (bcs or wcs).
+at the other. `make crossings-whole` converts the three DC levels at all eight
+and runs the wakeup deck at the two where the mirror wakes slowest. The
+sign-off corners stay as locked. Corner names give process, temperature and
+supply, then the passives (bcs or wcs).
 
-Run on the block files of commit 0bdc988, schematic, one ngspice thread a run,
-for vi_loop, ref_mirror, mirror_loop and comparator. The ref_mirror and
-mirror_loop rows were run again on the mirror with the IREF pin's precharge
-and the 30-cell fast leg, in the commit that changed them. The target also lists
-cur_switch and pdown, which were not run at the crossings for this note.
+The block decks ran on the blocks of commit 235d0ec (the reference mirror with
+its start sink), one ngspice thread a run; cmp_pulse, pdown, dc_levels and
+wakeup run the whole circuit with the drawn core extracted.
 
-| figure (deck) | ss cold 1.08 V bcs | ss cold 1.08 V wcs | ff hot 1.08 V bcs | ff hot 1.08 V wcs | ss hot 1.32 V bcs | ss hot 1.32 V wcs | ff cold 1.32 V bcs | ff cold 1.32 V wcs |
+| figure (deck; budget) | ss cold 1.08 V bcs | ss cold 1.08 V wcs | ff hot 1.08 V bcs | ff hot 1.08 V wcs | ss hot 1.32 V bcs | ss hot 1.32 V wcs | ff cold 1.32 V bcs | ff cold 1.32 V wcs |
 |---|---|---|---|---|---|---|---|---|
-| V-to-I phase margin, deg (vi_loop) | 85.4 | 93.1 | 82.3 | 91.3 | 80.9 | 88.5 | 87.5 | 95.2 |
-| V-to-I gain margin, dB (vi_loop) | 18.5 | 15.9 | 20.2 | 22.7 | 19.5 | 19.9 | 17.4 | 14.3 |
-| V-to-I lowest gate voltage, V (vi_loop) | 0.142 | 0.297 | 0.320 | 0.483 | 0.222 | 0.385 | 0.235 | 0.390 |
-| mirror loop phase margin, normal / boosted, deg (mirror_loop) | 63.2 / 70.7 | 60.2 / 70.2 | 66.2 / 75.9 | 65.2 / 74.2 | 69.5 / 80.1 | 71.1 / 78.9 | 74.3 / 83.0 | 74.3 / 82.4 |
-| mirror loop gain margin, normal / boosted, dB (mirror_loop) | 17.9 / 21.7 | 14.4 / 18.9 | 21.6 / 24.8 | 21.7 / 25.0 | 21.5 / 25.4 | 23.4 / 26.9 | 21.7 / 25.1 | 22.6 / 26.7 |
-| PD falling to I_REF within 0.05 %, ns (mirror_loop; 1400) | 1150 | **4674** | **6517** | 1249 | 1149 | **3243** | 1094 | 1166 |
-| VSET 1.2 us after PD falls, mV (ref_mirror; 0.5) | -0.31 | **42.3** | **2.09** | **3.22** | 0.49 | **1.42** | **1.10** | **0.75** |
+| V-to-I phase margin, deg (vi_loop; 45) | 85.4 | 93.1 | 82.3 | 91.3 | 80.9 | 88.5 | 87.5 | 95.2 |
+| V-to-I gain margin, dB (vi_loop; 10) | 18.5 | 15.9 | 20.2 | 22.7 | 19.5 | 19.9 | 17.4 | 14.3 |
+| V-to-I lowest gate voltage, V (vi_loop; 0.1) | 0.142 | 0.297 | 0.320 | 0.483 | 0.222 | 0.385 | 0.235 | 0.390 |
+| mirror loop phase margin, normal / boosted, deg (mirror_loop; 45) | 62.6 / 70.7 | 59.7 / 70.2 | 65.6 / 75.8 | 64.7 / 74.2 | 68.9 / 80.1 | 70.5 / 78.9 | 73.9 / 83.0 | 73.9 / 82.4 |
+| mirror loop gain margin, normal / boosted, dB (mirror_loop; 10) | 17.9 / 21.6 | 14.3 / 18.9 | 21.6 / 24.8 | 21.7 / 24.9 | 21.5 / 25.4 | 23.4 / 26.9 | 21.7 / 25.1 | 22.6 / 26.7 |
+| PD falling to I_REF within 0.05 %, ns (mirror_loop; 1400) | 1147 | 1269 | **6539** | 1242 | 1149 | **3674** | 1094 | 1166 |
+| VSET 1.2 us after PD falls, mV (ref_mirror; 0.5) | **-0.81** | **1.24** | **2.06** | **2.98** | 0.45 | -0.00 | **1.09** | 0.22 |
 | I_REF change for a drain of 0 to 0.55 V, % (ref_mirror; 0.05) | **0.228** | **1.116** | **0.256** | **0.354** | 0.045 | 0.042 | **0.052** | 0.044 |
 | I_OFS change for node S at 0.6 to 0.8 V, % (ref_mirror; 0.05) | **3.59** | **5.81** | **7.34** | **11.19** | **0.083** | **0.106** | 0.036 | 0.037 |
-| I_REF within 0.05 % after EN_REF, ns (ref_mirror; 600) | 297 | 570 | 387 | 545 | 294 | 332 | 241 | 316 |
-| comparator delay, ns (comparator) | 9.10 | 10.67 | 8.19 | 9.90 | 8.41 | 10.12 | 7.32 | 8.96 |
-| CMP pulse, ns (comparator; 8 to 12), pulse_ctl of commit 0bdc988, schematic | 9.58 | **12.21** | 8.46 | 11.06 | 8.45 | 10.98 | **7.49** | 9.93 |
-| first CMP pulse after PD, ns (cmp_pulse; 8 to 12), drawn core extracted | 11.69 | **14.39** | **7.52** | 9.26 | 8.31 | 10.30 | **6.81** | 8.62 |
-| comparator run-in, ps (comparator; 10) | 1.4 | 4.4 | 2.8 | 2.8 | 1.9 | 0.8 | 2.3 | -0.4 |
-| delay change over level, ps (comparator; 50) | 42.1 | 43.4 | 22.5 | 24.7 | 22.4 | 7.7 | 14.1 | 18.2 |
-| comparator current on, uA (comparator; 90) | 60.2 | 60.1 | 79.5 | 79.3 | 77.0 | 76.9 | 86.5 | 86.2 |
-| VDDA in power-down, nA (ref_mirror alone) | 0.20 | 0.20 | 92.3 | 92.3 | 8.7 | 8.7 | 4.6 | 4.6 |
+| I_REF within 0.05 % after EN_REF, ns (ref_mirror; 600) | 297 | 570 | 387 | 544 | 294 | 332 | 241 | 316 |
+| reset residue with an 8 ns pulse, uV (cur_switch; 50) | 21.0 | **88.4** | 4.1 | 25.0 | 1.2 | 9.5 | 0.5 | 0.0 |
+| reset residue with the drawn core's own pulse, uV (cur_switch, pulse from cmp_pulse; 50) | 1.3 | 0.3 | 7.3 | 4.9 | 0.7 | 0.6 | 0.2 | 0.0 |
+| held-node leakage, nA (cur_switch; 10) | 0 | 0 | 1.38 | 1.03 | 0.03 | 0.02 | 0.01 | 0.01 |
+| switch-gate skew, ps (cur_switch; 100) | 57.2 | 57.4 | 21.5 | 21.8 | 31.3 | 31.6 | 22.8 | 22.9 |
+| C1 to C2, nominal, % (core_match) | 0.008 | 0.007 | 0.012 | 0.010 | 0.012 | 0.010 | 0.008 | 0.007 |
+| comparator delay, ns (comparator) | 9.11 | 10.68 | 8.20 | 9.91 | 8.42 | 10.13 | 7.33 | 8.96 |
+| comparator run-in, ps (comparator; 10) | 0.3 | -3.2 | 0.3 | 2.4 | 2.1 | -1.0 | -0.7 | -1.9 |
+| delay change over level, ps (comparator; 50) | 38.8 | 43.5 | 21.9 | 24.5 | 20.8 | 9.0 | 16.8 | 17.8 |
+| comparator current on, uA (comparator; 90) | 60.2 | 60.1 | 79.5 | 79.3 | 77.0 | 77.0 | 86.5 | 86.2 |
+| first CMP pulse after PD, ns (cmp_pulse; 8 to 12) | 11.70 | **14.40** | **7.51** | 9.25 | 8.32 | 10.31 | **6.81** | 8.62 |
+| VDDA in power-down, uA (pdown; 1) | 0.0005 | 0.0005 | 0.423 | 0.423 | 0.037 | 0.037 | 0.015 | 0.015 |
+| DC codes at 3 / 50 / 97 % (dc_levels) | 266 / 792 / 1314 | 105 / 537 / 970 | 249 / 765 / 1280 | 115 / 538 / 960 | 248 / 766 / 1282 | 84 / 510 / 935 | 262 / 787 / 1312 | 95 / 528 / 960 |
+| mid code from the end-point line, LSB (dc_levels; 2) | 1.84 | 0.56 | 0.47 | 0.57 | 0.93 | 0.57 | 0.00 | 0.56 |
+| highest integrating node, V (dc_levels; 0.55) | 0.517 | 0.368 | 0.487 | 0.348 | 0.493 | 0.347 | 0.485 | 0.339 |
 
-Figures in bold miss the block budget named in the first column. The cmp_pulse
-row comes from `signoff sim tools/crossings.toml cmp_pulse` on the final core
-of this revision (the pulse timer retuned for the drawn wires, doc/failures.md);
-at ss, -40 C, 1.08 V with wcs passives the deck found no operating point until
-it took rshunt, so that figure is from the rerun with it. The other rows are
-from the run above, on the earlier blocks. The comparator deck runs the
-schematic, whose pulse is shorter now that the timer counts on the drawn wires,
-so its crossing figures were not taken again.
+Figures in bold miss the budget in the first column. The comparator deck runs
+the schematic, whose pulse is shorter than the drawn core's (the timer was
+retuned for the drawn wires), so the pulse row is the drawn core's. The
+residue row with each corner's own pulse comes from the cur_switch deck with
+its CMP pulses widened or shortened to the cmp_pulse figure. dc_levels ran on
+the mirror of commit bdea1b6, before the start sink, whose sink is off 250 ns
+after PD falls, 60 us before these conversions. Its levels there are read
+where EN rose (benches/codes.py): at ss, -40 C, 1.08 V with wcs passives each
+conversion ends after the deck has moved the input on.
+
+Wake-up, wakeup deck with 0.5 pF on the IREF pin (first codes after PD against
+the settled ones, then the first code after a 1 us power-down):
+
+| crossing | mirror | first 97 % | first 3 % | after 1 us | settled 97 % / 3 % | VSET at the first sample |
+|---|---|---|---|---|---|---|
+| ss cold 1.08 V wcs | bdea1b6 | 833 | OVR, 0 | OVR, 0 | 971 / 104 | 54 mV high |
+| ss cold 1.08 V wcs | 235d0ec | 962 | 99 | 78 | 971 / 104 | 1.3 mV high |
+| ff hot 1.08 V bcs | bdea1b6 | 1288 | 243 | 243 | 1283 / 248 | 0.08 mV high |
+| ff hot 1.08 V bcs | 235d0ec | 1288 | 243 | 243 | 1283 / 248 | 0.12 mV high |
 
 What failed:
 
-- The reference mirror starts slowly at low supply where the process and the
-  passives pull the same way against it: 4.7 us at ss, -40 C, 1.08 V with wcs
-  passives and 6.5 us at ff, 85 C, 1.08 V with bcs passives, against the 1.4
-  us of the first epsilon clock, and 3.2 us at ss, 85 C, 1.32 V with wcs
-  passives. VSET is then 42 mV off at the first sample at the first of them. A
-  wake-up there would miss its first code.
+- The reference mirror at ss, -40 C, 1.08 V with wcs passives: its input cell
+  has 0.10 V across it, and before the start sink the loop railed at wake-up,
+  so VSET was 42 mV off at the first sample and the first codes 138 codes low
+  at 97 % and OVR at 3 % (doc/failures.md). With the start sink the first
+  codes there are 10, 6 and 29 LSB off, against 2.
+- The mirror's start-up to 0.05 % takes 6.5 us at ff, 85 C, 1.08 V with bcs
+  passives and 3.7 us at ss, 85 C, 1.32 V with wcs passives, where the gate
+  filter's bypass closes on a gate line that is still moving. The first codes
+  at ff, 85 C, 1.08 V with bcs passives are 5 codes (4.6 LSB) off.
+- VSET at the first sample misses 0.5 mV at five crossings, as at fast_hot.
 - I_OFS loses its flatness at 1.08 V with every passive corner (3.6 to 11 %),
   as at the slow_cold sign-off corner, and I_REF's at ss, -40 C, 1.08 V with
-  wcs passives (1.1 %).
-- VSET at the first sample misses 0.5 mV at most crossings, as at fast_hot.
-- The CMP pulse of the drawn core leaves its 8 to 12 ns window at three
-  crossings: 14.39 ns at ss, -40 C, 1.08 V with wcs passives, 7.52 and 6.81
-  ns at ff, 85 C, 1.08 V and ff, -40 C, 1.32 V with bcs passives. These are
-  the first pulses after PD. Delay plus pulse at the crossings was not
-  measured on the drawn core; the decode takes up to 25 ns.
+  wcs passives (1.1 %). The DC levels stay within 1.84 LSB of the line at
+  every crossing.
+- The drawn core's CMP pulse leaves its 8 to 12 ns window at three crossings
+  (14.40, 7.51 and 6.81 ns). It follows the reset switches, so the residue
+  with each crossing's own pulse stays within 7.3 uV. Delay plus pulse
+  reaches about 25.1 ns at ss, -40 C, 1.08 V with wcs passives (schematic
+  delay), at the decode's T/2; the sequence test runs at 26 ns in make
+  test-logic and passes, and the DC levels there convert.
 
 These stand as open items in signoff/pending. The V-to-I loop, the mirror
-loop's margins and the comparator's timing hold at every crossing.
+loop's margins, the switches, the comparator's timing, the capacitors and the
+power-down current hold at every crossing.
 
 ## DC levels with mismatch
 
