@@ -257,8 +257,7 @@ VSET at the first sample -2.05 to 2.16 mV (mirror_match).
 ### Run time
 
 The clean-clone `.ci/run` of commit 9f6edbf, with an empty HOME, took 73.1
-minutes on 8 cores and 411 CPU minutes, with one more wake-up run outside CI
-on the machine for its first half hour. That of commit 80d3eff took 59.7
+minutes on 8 cores and 411 CPU minutes. That of commit 80d3eff took 59.7
 minutes on 8 cores and 368 CPU minutes (user and system time of the whole run,
 /usr/bin/time), that of commit a5262ba 53.9 minutes and 329 CPU minutes,
 against the 30 minutes and 180 CPU minutes that CI on two cores needs: both
