@@ -276,7 +276,7 @@ far. Open rows are listed in signoff/pending.
    * - P4
      - ss, -40 C, 1.08 V, wcs passives: the mirror loop railed at wake-up, VSET 42 mV high, first codes 138 codes low and OVR
      - major
-     - a start sink on the gate line for 250 ns after PD
+     - a start sink on the gate line for about 300 ns after PD
      - make crossings and crossings-whole (mirror_loop, ref_mirror, wakeup at that crossing); wakeup at every corner
      - first codes 10, 6 and 29 LSB off there: open in signoff/pending (crossed_corners); tt and slow_cold wake-up met
    * - P5

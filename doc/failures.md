@@ -513,7 +513,7 @@ Icarus).
      A lower VCB also takes the boosted input cascode further into triode at
      the fast corners (23 mV across it at ff, -40 C, 1.32 V with bcs
      passives). Run at that crossing only.
-  3. A start sink: 90 um of rppd from G, on for about 250 ns after PD falls (a
+  3. A start sink: 90 um of rppd from G, on for about 300 ns after PD falls at tt (a
      NOR of PD and PDB delayed by 800 um of rppd and a 26 um cmim), with the
      boost as before. At that crossing x stays above 0.1 V, the start-up takes
      1269 ns and VSET is 1.24 mV high at the first sample, and tt and fast_hot

@@ -49,7 +49,7 @@ the schematic, whose pulse is shorter than the drawn core's (the timer was
 retuned for the drawn wires), so the pulse row is the drawn core's. The
 residue row with each corner's own pulse comes from the cur_switch deck with
 its CMP pulses widened or shortened to the cmp_pulse figure. dc_levels ran on
-the mirror of commit bdea1b6, before the start sink, whose sink is off 250 ns
+the mirror of commit bdea1b6, before the start sink, whose sink is off about 300 ns
 after PD falls, 60 us before these conversions. Its levels there are read
 where EN rose (benches/codes.py): at ss, -40 C, 1.08 V with wcs passives each
 conversion ends after the deck has moved the input on.
