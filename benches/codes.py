@@ -7,7 +7,8 @@ Its level is the input voltage where EN rose to start it, or at the VALID
 where no EN edge came since the last conversion (a wake from PD, or EN held
 high). A long conversion at a crossed corner can end after the deck has moved
 the input on. The wakeup deck also writes pd.txt, v(pd), for the
-times at which the circuit wakes.
+times at which the circuit wakes; so does the wakeup_op deck, whose one
+level is the run's own.
 """
 import os
 import sys
@@ -171,6 +172,37 @@ def wake_figures(found, falls, rises):
     return out
 
 
+def wake_op_figures(found, falls):
+    """One wake from the powered-down operating point at the run's level.
+
+    The level is the first conversion's; the fourth conversion at it is the
+    settled code. The last conversion, at the far end of the span, gives the
+    run's LSB: the two codes' difference over the LSBs between the levels.
+    """
+    if len(falls) != 1:
+        raise SystemExit(f"codes: PD falls {len(falls)} times, not once")
+    after = [entry for entry in found if entry[0] > falls[0]]
+    if not after:
+        raise SystemExit("codes: no conversion after PD falls")
+    level = after[0][3]
+    here = [entry for entry in after if abs(entry[3] - level) < LEVEL_TOLERANCE]
+    there = [entry for entry in after if abs(entry[3] - level) > (SPAN[1] - SPAN[0]) / 2]
+    out = {"level_v": round(level, 4)}
+    if len(here) < 4 or not there or any(entry[2] for entry in here[:4] + there[-1:]):
+        out.update({"code_first": -1, "code_settled": -1, "codes_per_lsb": -1, "wake_us": 999})
+        return out
+    first, settled, far = here[0][1], here[3][1], there[-1]
+    codes_per_lsb = abs(settled - far[1]) / (abs(level - far[3]) / (SPAN[1] - SPAN[0]) * 1024)
+    out["code_first"] = first
+    out["code_settled"] = settled
+    out["codes_per_lsb"] = round(codes_per_lsb, 4)
+    out["first_off_lsb"] = round(abs(first - settled) / codes_per_lsb, 3) if codes_per_lsb > 0 else 999
+    wake = next((entry[0] - falls[0] for entry in here[:4]
+                 if codes_per_lsb > 0 and abs(entry[1] - settled) <= 2 * codes_per_lsb), None)
+    out["wake_us"] = round(wake * 1e6, 3) if wake is not None else 999
+    return out
+
+
 def figures(bench, found, pd_path, threshold):
     out = {}
     if bench == "overrange":
@@ -193,6 +225,8 @@ def figures(bench, found, pd_path, threshold):
         out[name] = round(deviation, 3) if deviation is not None else 999
     elif bench == "wakeup":
         out.update(wake_figures(found, *pd_edges(pd_path, threshold)))
+    elif bench == "wakeup_op":
+        out.update(wake_op_figures(found, pd_edges(pd_path, threshold)[0]))
     elif bench == "power":
         out["conversions"] = len([entry for entry in found if not entry[2]])
     else:

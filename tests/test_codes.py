@@ -220,6 +220,43 @@ def second_wake_at_one_level_is_judged_on_its_own():
         assert abs(values["wake_03_2_us"] - 4.4) < 0.01 and values["wake_us"] == values["wake_03_2_us"], values
 
 
+def run_wakeup_op(found, stop=46e-6):
+    return run("wakeup_op", write(*waveform(found, stop=stop)), write_pd([0.1e-6], stop))
+
+
+def wake_op_codes(level_percent, codes_here, far_code):
+    """Four conversions at one level 10 us apart from 4.7 us on, and one at the far end."""
+    far = 97 if level_percent == 3 else 3
+    return ([(4.7e-6 + 10e-6 * k, code, 0, level(level_percent)) for k, code in enumerate(codes_here)]
+            + [(44.7e-6, far_code, 0, level(far))])
+
+
+@case
+def wake_op_three_codes_off_at_slow_cold_step_is_outside_two_lsb():
+    # 1.06 codes a LSB: the first code 3 codes above the fourth misses 2 LSB, the second is within
+    found = wake_op_codes(3, [286, 284, 283, 283], 283 + round(1.06 * 962.56))
+    status, values = run_wakeup_op(found)
+    assert status == 0 and values["code_first"] == 286 and values["code_settled"] == 283, values
+    assert abs(values["codes_per_lsb"] - 1.06) < 0.002 and abs(values["wake_us"] - 14.6) < 0.01, values
+    found = wake_op_codes(97, [1320, 1319, 1318, 1318], 1318 - round(1.06 * 962.56))
+    status, values = run_wakeup_op(found)
+    assert abs(values["wake_us"] - 4.6) < 0.01 and values["code_settled"] == 1318, values
+
+
+@case
+def wake_op_without_four_codes_at_its_level_misses():
+    found = wake_op_codes(97, [1320, 1319, 1318], 300)
+    status, values = run_wakeup_op(found)
+    assert status == 0 and values["wake_us"] == 999, values
+
+
+@case
+def wake_op_without_its_pd_file_fails():
+    found = wake_op_codes(97, [1318] * 4, 300)
+    status, values = run("wakeup_op", write(*waveform(found, stop=46e-6)))
+    assert status != 0, (status, values)
+
+
 @case
 def strobe_while_powered_down_is_not_dropped():
     found = [(4.4e-6, 1110, 0, level(97)), (68.5e-6, 1110, 0, level(97)), (72.0e-6, 140, 0, level(3)),
