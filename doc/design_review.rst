@@ -7,7 +7,8 @@ plan and the specification, which found V1 to V11. The drawn core and the logic
 were then run at gate level with the kit's delays and the noise worked through
 the sequence, which found W1 to W12, a wake-up run with capacitance on the
 IREF pin found P1, the power bench at 97 % of the span P2, and a supply ramp
-with PD low P3, and the block decks at the crossed corners P4 and P5. Each row names the run or test
+with PD low P3, the block decks at the crossed corners P4 and P5, and a wake
+from the powered-down point at slow_cold P6. Each row names the run or test
 that shows the case handled and its result on the schematic at the corners run so
 far. Open rows are listed in signoff/pending.
 
@@ -274,14 +275,20 @@ far. Open rows are listed in signoff/pending.
      - datasheet and README
      - stated
    * - P4
-     - ss, -40 C, 1.08 V, wcs passives: the mirror loop railed at wake-up, VSET 42 mV high, first codes 138 codes low and OVR
+     - ss, -40 C, 1.08 V, wcs passives: the mirror loop rails at wake-up, VSET 42 mV high, first codes 138 codes low and OVR
      - major
-     - a start sink on the gate line for about 300 ns after PD
-     - make crossings and crossings-whole (mirror_loop, ref_mirror, wakeup at that crossing); wakeup at every corner
-     - first codes 10, 6 and 29 LSB off there: open in signoff/pending (crossed_corners); tt and slow_cold wake-up met
+     - none kept: a start sink on the gate line cost the slow_cold wake-up (P6) and was taken out
+     - make crossings and crossings-whole (mirror_loop, ref_mirror, wakeup at that crossing)
+     - first codes 833 against 971 and OVR against 104 there: open in signoff/pending (crossed_corners)
    * - P5
      - ss, -40 C, 1.08 V, wcs passives: delay plus pulse about 25.1 ns, above the 25 ns of the sequence test, and a 14.4 ns CMP pulse
      - minor
      - none in the circuit: the pulse follows the reset switches
      - make test-logic runs the sequence test at 11 + 15 ns; cur_switch with each crossing's own pulse; dc_levels at every crossing
      - sequence test passes; residue at most 7.3 uV; DC levels within 1.84 LSB
+   * - P6
+     - the P4 start sink left VSET 0.93 mV low at slow_cold: first code 3 codes high
+     - major
+     - mirror of commit bdea1b6 back
+     - wakeup_op at slow_cold
+     - 281 against 280, 4.6 us: met

@@ -276,17 +276,4 @@ XMPR1P pdrb pdr VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 XMPR1N pdrb pdr VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPR2P PDBD pdrb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPR2N PDBD pdrb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* START SINK
-* For about 300 ns after PD falls (tt) a second sink pulls G down beside the
-* boost, so G reaches the input cell's level before the pin has run x to
-* 0 V. Where the input cell has little headroom (ss, -40 C, 1.08 V with wcs
-* passives) the loop otherwise rails, and BYP ends before it has settled.
-XRST PDB pdx0 VSSA rppd w=0.5u l=800u b=0  ; with XCST: the NOR trips about 300 ns after PDB at tt
-XCST pdx0 VSSA cap_cmim w=26u l=26u
-XMSTN1 strt PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSTN2 strt pdx0 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSTP1 nst1 PD VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSTP2 strt pdx0 nst1 VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRXB G sxb VSSA rppd w=1u l=90u b=0  ; start sink, half the boost's
-XMXBS sxb strt VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends ref_mirror_core

@@ -212,6 +212,36 @@ def pending_row_with_no_open_item_fails():
 
 
 @case
+def row_added_after_the_run_stands_as_not_run():
+    with tempfile.TemporaryDirectory() as work:
+        text = "".join(line for line in small_values().splitlines(True) if not line.startswith("pulse,"))
+        record = with_values(work, text)
+        result, page = tables(work, record)
+        fails(result, "row pulse of tests/cases/results/small.toml has no figure at tt", page)
+        with open(record) as stream:
+            data = json.load(stream)
+        data["added_after"] = {"small": ["pulse"]}
+        with open(record, "w") as stream:
+            json.dump(data, stream)
+        result, text = tables(work, record)
+    assert result.returncode == 0, result.stderr
+    assert "| not run | not run | not run |" in text and "| added after this run |" in text, text
+
+
+@case
+def row_with_figures_listed_as_added_after_the_run_fails():
+    with tempfile.TemporaryDirectory() as work:
+        record = with_values(work, small_values())
+        with open(record) as stream:
+            data = json.load(stream)
+        data["added_after"] = {"small": ["leak"]}
+        with open(record, "w") as stream:
+            json.dump(data, stream)
+        result, page = tables(work, record)
+    fails(result, "added_after lists leak, which has figures in the record", page)
+
+
+@case
 def open_item_without_a_reason_fails():
     with tempfile.TemporaryDirectory() as work:
         pending = os.path.join(work, "pending")

@@ -378,6 +378,7 @@ class Record:
     values: dict                 # config name: {row: Figures}
     verdicts: dict
     figures: dict                # bench: corner: name: value
+    added: dict = field(default_factory=dict)   # config name: rows added to it after the run
 
 
 def load_record(path):
@@ -410,7 +411,21 @@ def load_record(path):
         configs.append(config)
         values[config.name] = read_values(os.path.join(folder, entry["values"]), config)
         verdicts[config.name] = entry["verdict"]
-    return Record(path, data["run"].strip(), configs, values, verdicts, figures)
+    # Rows that a configuration gained after the run, listed in the record by
+    # hand ("added_after"), stand in the table as not run until the next record.
+    added = data.get("added_after", {})
+    if not isinstance(added, dict):
+        raise Failure(f"{path}: added_after is not a table of configurations")
+    for name, rows in added.items():
+        config = next((config for config in configs if config.name == name), None)
+        if config is None or not isinstance(rows, list):
+            raise Failure(f"{path}: added_after names {name}, which the record does not list with its rows")
+        for row in rows:
+            if config.row(row) is None:
+                raise Failure(f"{path}: added_after lists {row}, which {config.path} does not have")
+            if values[name].get(row):
+                raise Failure(f"{path}: added_after lists {row}, which has figures in the record")
+    return Record(path, data["run"].strip(), configs, values, verdicts, figures, added)
 
 
 def printed(folder):
@@ -555,9 +570,13 @@ def table_line(record, config, row, pending, notes):
         elif item:
             cells.append("pending")
             waiting.append(corner)
+        elif row.name in record.added.get(config.name, ()):
+            cells.append("not run")
         else:
             raise Failure(f"row {row.name} of {config.path} has no figure at {corner} in {record.path}, and no open item")
-    if waiting and len(waiting) == len(expected):
+    if not figures and not item and row.name in record.added.get(config.name, ()):
+        status = "added after this run"
+    elif waiting and len(waiting) == len(expected):
         status = "pending"
     elif missed and len(missed) == len(expected):
         status = "missed"
@@ -566,7 +585,7 @@ def table_line(record, config, row, pending, notes):
     else:
         status = "met"
     remarks = ["stretch" + ", gates nothing" * (status != "met")] if row.stretch else []
-    if waiting or status != "met" and not row.stretch:
+    if waiting or status not in ("met", "added after this run") and not row.stretch:
         remarks.append(notes.cite(*item) if item else "not on the open list")
     if remarks:
         status += f" ({'; '.join(remarks)})"

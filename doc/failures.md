@@ -520,14 +520,54 @@ Icarus).
      improve (0.40 to 0.05 mV and 3.61 to 3.09 mV, mirror_match), but
      slow_cold's VSET moves from -0.31 to -0.81 mV. A 5 pF cmim on VCB beside it made VCB settle slowly after
      power-down (I_REF 1.5 % low 1.4 us after PD at that crossing).
-  Attempt 3 is kept without the cmim. The wakeup deck at that crossing now
-  gives first codes 962 and 99 against 971 and 104, and 78 after a 1 us
-  power-down (10, 6 and 29 LSB): VSET is 1.3 mV high at the first samples,
-  and the return from the boost, with the input cell still near triode,
-  leaves I_REF about 0.4 % high while the gate filter's bypass closes. At
-  tt, slow_cold and fast_hot the wakeup deck gives 1111 and 166 against 1111
-  and 165 (4.65 us), 1316 and 268 against 1315 and 266 (4.75 us), and 923,
-  71 and 68 against 931 and 81.
+  Attempt 3, without the cmim, gave first codes 962 and 99 against 971 and
+  104 at that crossing, and 78 after a 1 us power-down (10, 6 and 29 LSB):
+  VSET was 1.3 mV high at the first samples, and the return from the boost,
+  with the input cell still near triode, left I_REF about 0.4 % high while
+  the gate filter's bypass closed. It cost the wake-up at slow_cold (next
+  entry) and was taken out again, so the miss at that crossing stands as it
+  was before it.
+
+- **Wake-up at slow_cold lost to the start sink (wakeup_op deck; review case
+  P6).** With the start sink of the entry above, a wake from the
+  powered-down operating point at slow_cold with 50 fF on IREF and VIN
+  through 1 kohm gave a first code at 3 % of 283 against the fourth
+  conversion's 280 (2.74 LSB), so the first code within 2 LSB came 13.95 us
+  after PD; at 97 % 1300 against 1298, and 1300 against 1299 with 1 fF
+  (signoff sim of the wakeup_op deck). VSET was 0.93 to 0.96 mV low at the
+  first sample. The wakeup deck had passed, as it wakes from the
+  powered-down point only at 97 % with 0.5 pF and 100 ohm. Cause, from a
+  scratch copy of the mirror_match deck's wake with the gate line, x, the fast
+  leg and VSET written out: with BYP high the 30-cell fast leg settles 1.0 mV
+  below the VSET cell at tt and at slow_cold in a steady operating point
+  (0.14 %, vfast 636.20 against vraw 637.23 mV at slow_cold). Without the
+  sink the pin runs x to 0 V, the boost holds G low, and XCF overshoots and
+  comes down to -0.31 mV by the first sample. With the sink x stays above
+  about 0.45 V, XCF charges from below and lands at the fast leg's level, -0.81
+  mV. At tt the boosted gate line sits 0.5 mV low, which the same deficit
+  cancels (0.05 mV). Attempts on that copy, VSET at the first sample at
+  slow_cold and at ss, -40 C, 1.08 V with wcs passives (without the sink
+  -0.33 and 42.4 mV, with it -0.81 and 1.24 mV):
+  1. Start sink of 180, 360 and 720 um of rppd in place of 90 um: -0.64 and
+     9.8, -0.52 and 27.6, -0.44 and 35.0 mV; 60 um: -0.88 and 1.08 mV.
+  2. Its on-time, XRST at 400, 200 and 100 um in place of 800 um: -0.79 and
+     3.9, -0.62 and 16.2, -0.45 and 39.3 mV; at 1200, 1600 and 2400 um: -0.86
+     and 0.74, -1.11 and -0.35, -0.89 and 1.54 mV, with tt at -0.22, -2.08
+     and 0.14 mV.
+  3. The fast leg's 16 resistors at 18.158 um in place of 18.133 um, for the
+     0.14 %: slow_cold -0.01 mV and the crossing 1.91 mV, but tt 0.95 and
+     fast_hot 4.10 mV against 0.05 and 3.09.
+  Every start that keeps x off its rail at slow_cold leaves XCF at the fast
+  leg's level there, and the one change to that level moves tt out of 0.5 mV.
+  Weighed by the requirements, the wake-up binds at slow_cold, a sign-off
+  corner, while the crossing is none and missed 2 LSB with the sink too, so
+  the mirror of commit bdea1b6 is back. With it wakeup_op gives 281 against
+  280 at 3 % (4.6 us), 1299 against 1298 at 97 % (4.7 us) and 1299 against
+  1299 with 1 fF (4.7 us), VSET 0.38 to 0.40 mV low at the first sample. At
+  ss, -40 C, 1.08 V with wcs passives the wakeup deck on this mirror again
+  gives 833 against 971 at 97 %, and OVR with code 0 against 104 at 3 % and
+  after a 1 us power-down, VSET 54 mV high at the first samples
+  (crossed_corners in signoff/pending).
 
 ## cur_switch and int_caps
 

@@ -13,8 +13,11 @@ and runs the wakeup deck at the two where the mirror wakes slowest. The
 sign-off corners stay as locked. Corner names give process, temperature and
 supply, then the passives (bcs or wcs).
 
-The block decks ran on the blocks of commit 235d0ec (the reference mirror with
-its start sink), one ngspice thread a run; cmp_pulse, pdown, dc_levels and
+The block decks ran one ngspice thread a run, on the blocks of commit
+235d0ec; the mirror rows (mirror_loop, ref_mirror) ran again on this
+revision's mirror, that of commit bdea1b6, which is back since the start sink
+of commit 235d0ec cost the wake-up at slow_cold (doc/failures.md). The other
+blocks are unchanged since commit 235d0ec. cmp_pulse, pdown, dc_levels and
 wakeup run the whole circuit with the drawn core extracted.
 
 | figure (deck; budget) | ss cold 1.08 V bcs | ss cold 1.08 V wcs | ff hot 1.08 V bcs | ff hot 1.08 V wcs | ss hot 1.32 V bcs | ss hot 1.32 V wcs | ff cold 1.32 V bcs | ff cold 1.32 V wcs |
@@ -22,13 +25,13 @@ wakeup run the whole circuit with the drawn core extracted.
 | V-to-I phase margin, deg (vi_loop; 45) | 85.4 | 93.1 | 82.3 | 91.3 | 80.9 | 88.5 | 87.5 | 95.2 |
 | V-to-I gain margin, dB (vi_loop; 10) | 18.5 | 15.9 | 20.2 | 22.7 | 19.5 | 19.9 | 17.4 | 14.3 |
 | V-to-I lowest gate voltage, V (vi_loop; 0.1) | 0.142 | 0.297 | 0.320 | 0.483 | 0.222 | 0.385 | 0.235 | 0.390 |
-| mirror loop phase margin, normal / boosted, deg (mirror_loop; 45) | 62.6 / 70.7 | 59.7 / 70.2 | 65.6 / 75.8 | 64.7 / 74.2 | 68.9 / 80.1 | 70.5 / 78.9 | 73.9 / 83.0 | 73.9 / 82.4 |
-| mirror loop gain margin, normal / boosted, dB (mirror_loop; 10) | 17.9 / 21.6 | 14.3 / 18.9 | 21.6 / 24.8 | 21.7 / 24.9 | 21.5 / 25.4 | 23.4 / 26.9 | 21.7 / 25.1 | 22.6 / 26.7 |
-| PD falling to I_REF within 0.05 %, ns (mirror_loop; 1400) | 1147 | 1269 | **6539** | 1242 | 1149 | **3674** | 1094 | 1166 |
-| VSET 1.2 us after PD falls, mV (ref_mirror; 0.5) | **-0.81** | **1.24** | **2.06** | **2.98** | 0.45 | -0.00 | **1.09** | 0.22 |
+| mirror loop phase margin, normal / boosted, deg (mirror_loop; 45) | 63.2 / 70.7 | 60.2 / 70.2 | 66.2 / 75.9 | 65.2 / 74.2 | 69.5 / 80.1 | 71.1 / 78.9 | 74.3 / 83.0 | 74.3 / 82.4 |
+| mirror loop gain margin, normal / boosted, dB (mirror_loop; 10) | 17.9 / 21.7 | 14.4 / 18.9 | 21.6 / 24.8 | 21.7 / 25.0 | 21.5 / 25.4 | 23.4 / 26.9 | 21.7 / 25.1 | 22.6 / 26.7 |
+| PD falling to I_REF within 0.05 %, ns (mirror_loop; 1400) | 1150 | **4674** | **6517** | 1249 | 1149 | **3243** | 1094 | 1166 |
+| VSET 1.2 us after PD falls, mV (ref_mirror; 0.5) | -0.31 | **42.29** | **2.09** | **3.22** | 0.49 | **1.42** | **1.10** | **0.75** |
 | I_REF change for a drain of 0 to 0.55 V, % (ref_mirror; 0.05) | **0.228** | **1.116** | **0.256** | **0.354** | 0.045 | 0.042 | **0.052** | 0.044 |
 | I_OFS change for node S at 0.6 to 0.8 V, % (ref_mirror; 0.05) | **3.59** | **5.81** | **7.34** | **11.19** | **0.083** | **0.106** | 0.036 | 0.037 |
-| I_REF within 0.05 % after EN_REF, ns (ref_mirror; 600) | 297 | 570 | 387 | 544 | 294 | 332 | 241 | 316 |
+| I_REF within 0.05 % after EN_REF, ns (ref_mirror; 600) | 297 | 570 | 387 | 545 | 294 | 332 | 241 | 316 |
 | reset residue with an 8 ns pulse, uV (cur_switch; 50) | 21.0 | **88.4** | 4.1 | 25.0 | 1.2 | 9.5 | 0.5 | 0.0 |
 | reset residue with the drawn core's own pulse, uV (cur_switch, pulse from cmp_pulse; 50) | 1.3 | 0.3 | 7.3 | 4.9 | 0.7 | 0.6 | 0.2 | 0.0 |
 | held-node leakage, nA (cur_switch; 10) | 0 | 0 | 1.38 | 1.03 | 0.03 | 0.02 | 0.01 | 0.01 |
@@ -49,33 +52,35 @@ the schematic, whose pulse is shorter than the drawn core's (the timer was
 retuned for the drawn wires), so the pulse row is the drawn core's. The
 residue row with each corner's own pulse comes from the cur_switch deck with
 its CMP pulses widened or shortened to the cmp_pulse figure. dc_levels ran on
-the mirror of commit bdea1b6, before the start sink, whose sink is off about 300 ns
-after PD falls, 60 us before these conversions. Its levels there are read
+this revision's mirror. Its levels there are read
 where EN rose (benches/codes.py): at ss, -40 C, 1.08 V with wcs passives each
 conversion ends after the deck has moved the input on.
 
 Wake-up, wakeup deck with 0.5 pF on the IREF pin (first codes after PD against
-the settled ones, then the first code after a 1 us power-down):
+the settled ones, then the first code after a 1 us power-down), on this
+revision's mirror: at ss, -40 C, 1.08 V with wcs passives a signoff sim of
+this revision, at ff, 85 C, 1.08 V with bcs passives the crossings-whole run
+made on the mirror of commit bdea1b6 before the start sink was tried:
 
-| crossing | mirror | first 97 % | first 3 % | after 1 us | settled 97 % / 3 % | VSET at the first sample |
-|---|---|---|---|---|---|---|
-| ss cold 1.08 V wcs | bdea1b6 | 833 | OVR, 0 | OVR, 0 | 971 / 104 | 54 mV high |
-| ss cold 1.08 V wcs | 235d0ec | 962 | 99 | 78 | 971 / 104 | 1.3 mV high |
-| ff hot 1.08 V bcs | bdea1b6 | 1288 | 243 | 243 | 1283 / 248 | 0.08 mV high |
-| ff hot 1.08 V bcs | 235d0ec | 1288 | 243 | 243 | 1283 / 248 | 0.12 mV high |
+| crossing | first 97 % | first 3 % | after 1 us | settled 97 % / 3 % | VSET at the first sample |
+|---|---|---|---|---|---|
+| ss cold 1.08 V wcs | 833 | OVR, 0 | OVR, 0 | 971 / 104 | 54 mV high |
+| ff hot 1.08 V bcs | 1288 | 243 | 243 | 1283 / 248 | 0.08 mV high |
 
 What failed:
 
 - The reference mirror at ss, -40 C, 1.08 V with wcs passives: its input cell
-  has 0.10 V across it, and before the start sink the loop railed at wake-up,
-  so VSET was 42 mV off at the first sample and the first codes 138 codes low
-  at 97 % and OVR at 3 % (doc/failures.md). With the start sink the first
-  codes there are 10, 6 and 29 LSB off, against 2.
-- The mirror's start-up to 0.05 % takes 6.5 us at ff, 85 C, 1.08 V with bcs
-  passives and 3.7 us at ss, 85 C, 1.32 V with wcs passives, where the gate
+  has 0.10 V across it, and the loop rails at wake-up, so VSET is 42 mV off
+  at the first sample in the ref_mirror deck and the first codes are 138
+  codes low at 97 % and OVR at 3 % (doc/failures.md). The start sink that
+  brought them to 10, 6 and 29 LSB off cost the wake-up at slow_cold and was
+  taken out.
+- The mirror's start-up to 0.05 % takes 4.7 us at ss, -40 C, 1.08 V with wcs
+  passives, 6.5 us at ff, 85 C, 1.08 V with bcs passives and 3.2 us at ss,
+  85 C, 1.32 V with wcs passives, where the gate
   filter's bypass closes on a gate line that is still moving. The first codes
   at ff, 85 C, 1.08 V with bcs passives are 5 codes (4.6 LSB) off.
-- VSET at the first sample misses 0.5 mV at five crossings, as at fast_hot.
+- VSET at the first sample misses 0.5 mV at six crossings, as at fast_hot.
 - I_OFS loses its flatness at 1.08 V with every passive corner (3.6 to 11 %),
   as at the slow_cold sign-off corner, and I_REF's at ss, -40 C, 1.08 V with
   wcs passives (1.1 %). The DC levels stay within 1.84 LSB of the line at
