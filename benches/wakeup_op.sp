@@ -3,8 +3,9 @@ konslopeadc wakeup_op: first code after a wake from the powered-down operating p
 
 * CONDITIONS
 * level: the input, 0.415 or 0.885 V (3 or 97 % of the span); other: the
-* far end of the span, converted once at the end for the run's own LSB; ciref: the sink's capacitance on IREF (1 fF,
-* the least a sink has, or 50 fF); VIN reaches the pin through 1 kohm.
+* far end of the span, converted once at the end for the run's own LSB;
+* ciref: the sink's capacitance on IREF (1 fF, the least a sink has, or
+* 50 fF). VIN reaches the pin through 1 kohm: RVS and the bench's 100 ohm.
 .param level=0.885 ciref=50f other={1.3-level}
 CIREFB iref 0 {ciref}
 VVIN vin_s0 0 pwl(0 {level} 35.01u {level} 35.011u {other})

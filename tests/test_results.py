@@ -211,6 +211,15 @@ def pending_row_with_no_open_item_fails():
     fails(result, "row sndr of tests/cases/results/small.toml has no figure at tt", page)
 
 
+def list_added_after(record, rows):
+    """Lists rows of the small configuration in the record as added after its run."""
+    with open(record) as stream:
+        data = json.load(stream)
+    data["added_after"] = {"small": rows}
+    with open(record, "w") as stream:
+        json.dump(data, stream)
+
+
 @case
 def row_added_after_the_run_stands_as_not_run():
     with tempfile.TemporaryDirectory() as work:
@@ -218,11 +227,7 @@ def row_added_after_the_run_stands_as_not_run():
         record = with_values(work, text)
         result, page = tables(work, record)
         fails(result, "row pulse of tests/cases/results/small.toml has no figure at tt", page)
-        with open(record) as stream:
-            data = json.load(stream)
-        data["added_after"] = {"small": ["pulse"]}
-        with open(record, "w") as stream:
-            json.dump(data, stream)
+        list_added_after(record, ["pulse"])
         result, text = tables(work, record)
     assert result.returncode == 0, result.stderr
     assert "| not run | not run | not run |" in text and "| added after this run |" in text, text
@@ -232,11 +237,7 @@ def row_added_after_the_run_stands_as_not_run():
 def row_with_figures_listed_as_added_after_the_run_fails():
     with tempfile.TemporaryDirectory() as work:
         record = with_values(work, small_values())
-        with open(record) as stream:
-            data = json.load(stream)
-        data["added_after"] = {"small": ["leak"]}
-        with open(record, "w") as stream:
-            json.dump(data, stream)
+        list_added_after(record, ["leak"])
         result, page = tables(work, record)
     fails(result, "added_after lists leak, which has figures in the record", page)
 
