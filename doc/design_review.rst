@@ -291,4 +291,4 @@ far. Open rows are listed in signoff/pending.
      - major
      - mirror of commit bdea1b6 back
      - wakeup_op at slow_cold
-     - 281 against 280, 4.6 us: met
+     - 281 against 280, 4.6 us (clean-clone CI of commit 60c13b5): met

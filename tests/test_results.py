@@ -172,6 +172,7 @@ def garbled_values_fail():
         (text.replace("leak,tt,0.8,nA", "leak,tt,0.8,uA"), "unit 'uA'"),
         (text.replace("leak,tt,", "leek,tt,"), "no row 'leek'"),
         (text.replace("leak,tt,", "leak,typical,"), "not measured at 'typical'"),
+        (text.replace("leak,tt,", "leak,tt level=0.4,"), "row leak is not run at level=0.4"),
         (text.replace("gain,fast_hot,50.5,dB,schematic", "gain,fast_hot,50.5,dB,drawn"), "netlist 'drawn'"),
         (text.replace("dnl,tt sample 2,0.61", "dnl,tt sample 1,0.61"), "has 1 samples at tt, not 2"),
         (text.replace("tt, sigma of 4 samples", "tt, sigma of 3 samples"), "does not fit"),

@@ -88,6 +88,7 @@ class Row:
     reason: str = ""
     samples: int = 0
     statistic: str = "worst"
+    at: dict = field(default_factory=dict)   # parameter: values, each combination run at each corner
     own: bool = False
     config: str = ""
 
@@ -207,7 +208,8 @@ def pending_for(pending, config, row):
 
 # VALUES
 
-WHERE = re.compile(r"(?P<corner>\w+)(?: sample (?P<sample>\d+)|, (?P<statistic>\S+) of (?P<count>\d+) samples)?")
+WHERE = re.compile(r"(?P<corner>\w+)(?P<at>(?: \w+=[^\s,]+)*)"
+                   r"(?: sample (?P<sample>\d+)|, (?P<statistic>\S+) of (?P<count>\d+) samples)?")
 
 
 @dataclass
@@ -253,6 +255,10 @@ def read_values(path, config):
         if not match:
             raise Failure(f"{where}: cannot read the point {place!r}")
         corner = match["corner"]
+        for pair in match["at"].split():
+            key, _, setting = pair.partition("=")
+            if key not in row.at or setting not in [str(one) for one in row.at[key]]:
+                raise Failure(f"{where}: row {name} is not run at {pair}")
         if corner not in config.expected(row):
             raise Failure(f"{where}: row {name} is not measured at {corner!r} (its corners: {', '.join(config.expected(row))})")
         if row.statistic == "worst" and match["statistic"] or row.statistic != "worst" and (

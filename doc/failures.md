@@ -563,7 +563,8 @@ Icarus).
   corner, while the crossing is none and missed 2 LSB with the sink too, so
   the mirror of commit bdea1b6 is back. With it wakeup_op gives 281 against
   280 at 3 % (4.6 us), 1299 against 1298 at 97 % (4.7 us) and 1299 against
-  1299 with 1 fF (4.7 us), VSET 0.38 to 0.40 mV low at the first sample. At
+  1299 with 1 fF (4.7 us), VSET 0.38 to 0.40 mV low at the first sample
+  (signoff sim, and the same codes in the clean-clone CI of commit 60c13b5). At
   ss, -40 C, 1.08 V with wcs passives the wakeup deck on this mirror again
   gives 833 against 971 at 97 %, and OVR with code 0 against 104 at 3 % and
   after a 1 us power-down, VSET 54 mV high at the first samples
